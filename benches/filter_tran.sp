@@ -1,0 +1,109 @@
+boclin power-up, code write and selectivity
+.include cells/boclin.spice
+
+.param code=12
+.param rforce=1
+.param tramp=1u trelease=1.5u twrite=2.5u ttone=4u tstop=6u
+.param tone=0.1
+
+* supply, references and adc
+vsup vsupply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rsup vsupply vdd 1
+vvcm vcmsource 0 dc 0.6 pwl(0 0 {tramp} 0.6)
+rvcm vcmsource vcm 500
+iiref vdd iref dc 20u pwl(0 0 {tramp} 20u)
+riref vdd iref 1meg
+cadcp outp 0 1p
+cadcn outn 0 1p
+
+* mixer, wanted tone and blocker, 200 ohm per side
+vmixcm mixcm 0 dc 0.6 pwl(0 0 {tramp} 0.6)
+vwantp wantp mixcm dc 0 ac 0.5 sin(0 {tone/2} 1meg {ttone})
+vblockp sp wantp sin(0 {tone/2} 20meg {ttone})
+vwantn wantn mixcm dc 0 ac 0.5 180 sin(0 {-tone/2} 1meg {ttone})
+vblockn sn wantn sin(0 {-tone/2} 20meg {ttone})
+rmixp sp inp 200
+rmixn sn inn 200
+
+* logic inputs through buf_2, 1 ns edges
+vrst rstsource 0 dc 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+vwr wrsource 0 dc 0 pwl(0 0 {twrite-20n} 0 {twrite-19n} {vdd} {twrite+20n} {vdd} {twrite+21n} 0)
+vclk clksource 0 dc 0 pwl(0 0 {twrite-10n} 0 {twrite-9n} {vdd} {twrite} {vdd} {twrite+1n} 0
++ {twrite+10n} 0 {twrite+11n} {vdd} {twrite+20n} {vdd} {twrite+21n} 0)
+vwd0 wdsource0 0 dc 0 pwl(0 0 {tramp} {vdd*(code-2*floor(code/2))})
+vwd1 wdsource1 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
+vwd2 wdsource2 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/4)-2*floor(code/8))})
+vwd3 wdsource3 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/8)-2*floor(code/16))})
+vwd4 wdsource4 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/16)-2*floor(code/32))})
+xbrst rstsource 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xbwr wrsource 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
+xbclk clksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbwd0 wdsource0 0 0 vdd vdd wdata0 sky130_fd_sc_hd__buf_2
+xbwd1 wdsource1 0 0 vdd vdd wdata1 sky130_fd_sc_hd__buf_2
+xbwd2 wdsource2 0 0 vdd vdd wdata2 sky130_fd_sc_hd__buf_2
+xbwd3 wdsource3 0 0 vdd vdd wdata3 sky130_fd_sc_hd__buf_2
+xbwd4 wdsource4 0 0 vdd vdd wdata4 sky130_fd_sc_hd__buf_2
+
+xdut inp inn outp outn vcm iref clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 vdd 0 boclin
+
+* code search only: the register has no operating point, so the search holds the code lines
+* through 1 ohm, and the transient opens these resistors to 1e12 ohm
+vforce0 force0 0 {vdd*(code-2*floor(code/2))}
+vforce1 force1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vforce2 force2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vforce3 force3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vforce4 force4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rforce0 force0 xdut.code0 {rforce}
+rforce1 force1 xdut.code1 {rforce}
+rforce2 force2 xdut.code2 {rforce}
+rforce3 force3 xdut.code3 {rforce}
+rforce4 force4 xdut.code4 {rforce}
+
+.csparam vdd_value={vdd}
+.csparam code_value={code}
+.csparam trelease={trelease}
+.csparam twrite={twrite}
+.csparam ttone={ttone}
+.csparam tstop={tstop}
+
+.control
+save v(outp) v(outn) v(sp) v(sn) i(vsup) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
+.include benches/code_search.inc
+
+alterparam rforce=1e12
+reset
+tran 0.5n $&tstop 0 0.5n
+
+* code lines after reset and after the write
+let vhalf = vdd_value/2
+let after_reset = (trelease+twrite)/2
+let after_write = (twrite+ttone)/2
+meas tran reset0 find v(xdut.code0) at=$&after_reset
+meas tran reset1 find v(xdut.code1) at=$&after_reset
+meas tran reset2 find v(xdut.code2) at=$&after_reset
+meas tran reset3 find v(xdut.code3) at=$&after_reset
+meas tran reset4 find v(xdut.code4) at=$&after_reset
+meas tran write0 find v(xdut.code0) at=$&after_write
+meas tran write1 find v(xdut.code1) at=$&after_write
+meas tran write2 find v(xdut.code2) at=$&after_write
+meas tran write3 find v(xdut.code3) at=$&after_write
+meas tran write4 find v(xdut.code4) at=$&after_write
+let reset_code = (reset0 > vhalf) + 2*(reset1 > vhalf) + 4*(reset2 > vhalf) + 8*(reset3 > vhalf) + 16*(reset4 > vhalf)
+let written_code = (write0 > vhalf) + 2*(write1 > vhalf) + 4*(write2 > vhalf) + 8*(write3 > vhalf) + 16*(write4 > vhalf)
+let code_errors = (reset_code ne 12) + (written_code ne code_value)
+echo "code_reset = $&reset_code"
+echo "code_written = $&written_code"
+echo "code_errors = $&code_errors"
+
+meas tran supply_current avg i(vsup) from=$&ttone to=$&tstop
+let power = -supply_current*vdd_value*1e3
+echo "power_mw = $&power"
+
+set wr_singlescale
+set wr_vecnames
+let vin = v(sp)-v(sn)
+let voutp = v(outp)
+let voutn = v(outn)
+wrdata tran.txt vin voutp voutn
+.endc
+.end

@@ -1,0 +1,159 @@
+"""Tone levels of transient records, for the two-tone and power-up benches."""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise RecordError(f"{path}: too few lines")
+    names = lines[0].split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise RecordError(f"{path}: rows of unequal length")
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise")
+    return time, {name: table[:, names.index(name)] for name in columns}
+
+
+def tone_amplitudes(time, value, start, period, periods, frequencies, samples_per_period=1024):
+    """Peak amplitude at each frequency, over whole periods of the common period."""
+    stop = start + periods * period
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise RecordError(f"record covers {time[0]:.3g} to {time[-1]:.3g} s, not the window {start:.3g} to {stop:.3g} s")
+    count = samples_per_period * periods
+    grid = start + np.arange(count) * (stop - start) / count
+    spectrum = np.fft.rfft(np.interp(grid, time, value)) * 2 / count
+    amplitudes = []
+    for frequency in frequencies:
+        index = frequency * periods * period
+        if abs(index - round(index)) > 1e-6 or not 0 < round(index) < len(spectrum):
+            raise RecordError(f"{frequency:.6g} Hz is not a bin of the window")
+        amplitudes.append(abs(spectrum[round(index)]))
+    return amplitudes
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def dbv(peak):
+    return db(peak / math.sqrt(2))
+
+
+def iip3(arguments):
+    time, record = read_record(arguments.record, ["vin", "vout"])
+    f1, f2 = arguments.f1, arguments.f2
+    im3 = abs(2 * f1 - f2)
+    period = 1 / math.gcd(round(f1), round(f2))
+    a1, a2 = tone_amplitudes(time, record["vin"], arguments.start, period, arguments.periods, [f1, f2])
+    (product,) = tone_amplitudes(time, record["vout"], arguments.start, period, arguments.periods, [im3])
+    gain = 10 ** (read_gain_db(arguments.gain_file) / 20)
+
+    # the product at 2 f1 - f2 grows as a1 squared times a2
+    intercept = math.sqrt(a1 * a1 * a2 / (product / gain))
+    return {"iip3_dbv": dbv(intercept), "im3_dbv": dbv(product), "tone_dbv": dbv(math.sqrt(a1 * a2))}
+
+
+def read_gain_db(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no gain file")
+    words = path.read_text().split()
+    try:
+        return float(words[-1])
+    except (IndexError, ValueError):
+        raise RecordError(f"{path}: no gain in dB") from None
+
+
+def settling(time, value, begin, end, band, level, offset):
+    """Time after begin at which the value last leaves a band around its final level."""
+    tail = (time >= end - 0.1 * (end - begin)) & (time <= end)
+    if tail.sum() < 2:
+        raise RecordError("too few points at the end of the settling window")
+    final = value[tail].mean()
+    if np.ptp(value[tail]) > band:
+        raise RecordError("not settled at the end of the settling window")
+    if abs(final - level) > offset:
+        raise RecordError(f"settles at {final:.4g} V, more than {offset:.3g} V from {level:.4g} V")
+    inside = (time >= begin) & (time <= end)
+    outside = inside & (np.abs(value - final) > band)
+    if not outside.any():
+        return 0.0
+    return time[outside][-1] - begin
+
+
+def tran(arguments):
+    time, record = read_record(arguments.record, ["vin", "voutp", "voutn"])
+    period = 1 / arguments.wanted
+    frequencies = [arguments.wanted, arguments.blocker]
+    vout = record["voutp"] - record["voutn"]
+    source = tone_amplitudes(time, record["vin"], arguments.start, period, arguments.periods, frequencies)
+    output = tone_amplitudes(time, vout, arguments.start, period, arguments.periods, frequencies)
+    wanted, blocker = (db(out / src) for out, src in zip(output, source))
+
+    # the later of the two outputs sets the settling time
+    settle = max(settling(time, record[name], arguments.ramp_end, arguments.quiet_end, arguments.band,
+                          arguments.level, arguments.offset)
+                 for name in ("voutp", "voutn"))
+    return {"gain_db": wanted, "select_db": wanted - blocker, "settle_us": settle * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    two_tone = modes.add_parser("iip3")
+    two_tone.add_argument("record")
+    two_tone.add_argument("--gain-file", required=True)
+    two_tone.add_argument("--f1", type=float, default=20e6)
+    two_tone.add_argument("--f2", type=float, default=41e6)
+    two_tone.add_argument("--start", type=float, default=2e-6)
+    two_tone.add_argument("--periods", type=int, default=1)
+
+    powerup = modes.add_parser("tran")
+    powerup.add_argument("record")
+    powerup.add_argument("--wanted", type=float, default=1e6)
+    powerup.add_argument("--blocker", type=float, default=20e6)
+    powerup.add_argument("--start", type=float, required=True)
+    powerup.add_argument("--periods", type=int, default=2)
+    powerup.add_argument("--ramp-end", type=float, required=True)
+    powerup.add_argument("--quiet-end", type=float, required=True)
+    powerup.add_argument("--band", type=float, default=5e-3)
+    powerup.add_argument("--level", type=float, required=True)
+    powerup.add_argument("--offset", type=float, default=50e-3)
+
+    arguments = parser.parse_args(argv)
+    try:
+        figures = {"iip3": iip3, "tran": tran}[arguments.mode](arguments)
+    except RecordError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and each finding was
+worked through a concrete case. The table keeps the result with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At R = 10 kohm the resistors alone give 172 to 175 uVrms at the 85 C corners with res high,
+       so the total reaches 195 to 219 uVrms against the 200 uVrms limit.
+     - blocks a row
+     - R = 5 kohm per side with swing scaling on the capacitors (122 uVrms from the resistors).
+     - the noise integral in tests/test_synth.py, and filter_noise at ss_hot and ff_hot
+   * - 2
+     - A 1 MHz gain row of 0 +-0.25 dB at tt fails with 50 dB op-amps (-0.29 dB).
+     - costs a row
+     - 55 dB in-place gain target at tt, selectivity as the typical-only whole-circuit row, and
+       0 +-0.5 dB gain at every corner.
+     - filter_tran (gain, selectivity_tt)
+   * - 3
+     - The CMFB loop closes inside the op-amp, so it can't be opened once the op-amp is extracted.
+     - blocks a row
+     - cmc_out and cmc_in are separate op-amp pins, joined by a wire in boclin_filter.
+     - filter_loops, with its Tian probe on each cmc_out to cmc_in wire (cmfb_pm, codes 0 and 31)
+   * - 4
+     - With C(0) at 0.68 of nominal the bank leaves 1.4 to 2.5% of range at the cold corners.
+     - costs margin
+     - C(0) = 0.70 of nominal and C(31) / C(0) = 2.1 (0.70 to 1.47), typical at code 12.
+     - filter_ac (cutoff at every corner, with the chosen code printed)
+   * - 5
+     - vcm at 0.65 V on ss_cold leaves the PMOS tails 0.17 V and cuts the switch overdrive to 0.21 V.
+       vcm at 0.55 V puts the output's low end at 0.20 V.
+     - costs margin
+     - tails sized for 0.17 V, and vcm of 0.55 and 0.65 V added to the crossings.
+     - the crossings run outside CI on filter_ac and filter_loops, which belongs to the corner work
+       and is not run yet
+   * - 6
+     - The power-up bench held the code on fixed buffers, so the register's reset and write were
+       never part of the whole-circuit run.
+     - costs a row
+     - boclin holds boclin_filter with the gate netlist of boclin_tune, and filter_tran resets and
+       writes the register while the filter runs.
+     - filter_tran (powerup, gain, selectivity_tt)
+   * - 7
+     - After retuning, the Q = 4.54 section 10% low gives 0.71 dB of ripple, and a 70 dB, 800 MHz
+       op-amp lags 0.65 degrees, outside the old 0.5 degree window.
+     - costs margin
+     - integrator phase error window of 0.3 degrees lead to 0.7 degrees lag, 1 GHz loop
+       unity-gain frequency.
+     - filter_ac ripple at ss_hot and ff_cold, which belongs to the corner work
+   * - 8
+     - The CPU estimate was low, the two-tone transient dominates (40 to 110 CPU-minutes).
+     - none
+     - estimate corrected, no design change.
+     - the time of each CI run
+   * - 9
+     - Only filter_tran joins the register to the filter. A reversed code bus (12 read as 6,
+       13 as 22) or an ignored write still passes gain and selectivity, and a fixed code 13
+       never shows the whole circuit tuned at the other corners.
+     - costs a row
+     - filter_tran runs the same code search as filter_ac on its own circuit, writes the code it
+       finds, and compares the five code lines with 12 after reset and with the written code.
+     - filter_tran, row code_path at every corner

@@ -1,0 +1,242 @@
+"""Leapfrog synthesis of the fifth-order 0.5 dB Chebyshev channel filter.
+
+python3 -m synth.ladder prints the design, and --write regenerates
+cells/boclin_filter_values.spice from it.
+"""
+
+import argparse
+import pathlib
+
+import numpy as np
+from scipy import integrate, optimize
+
+ORDER = 5
+RIPPLE_DB = 0.5
+F3DB = 10e6
+R_LEVEL = 5e3
+R_MIXER = 200.0
+
+C0_SHARE = 0.70
+UNITS = 31
+C0_PLATES = 6
+CU_SHARE = 1.1 * C0_SHARE / UNITS
+SWITCH_UM_PER_PF = 20.0
+
+K_BOLTZMANN = 1.380649e-23
+NOISE_BAND = (10e3, 10e6)
+NOISE_TEMP = 85.0
+
+# res_high_po as the kit models it
+RES_WIDTH = 1.41
+SHEET = {"low": 277.0, "nom": 325.0, "high": 370.0}
+HEAD = {"low": 0.875, "nom": 1.0, "high": 1.125}
+HEAD_SHEET = 345.8312
+TC1, TC2, TNOM = 0.514e-3, 0.122e-5, 30.0
+R_CENTRE_TEMP = 27.0
+
+# cap_mim_m3_1 at nominal, c0 split because one plate is 30 um at most
+MIM_AREA = 2.0e-15
+MIM_DW = 0.15
+
+GRID = 0.005
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+VALUES = ROOT / "cells" / "boclin_filter_values.spice"
+
+
+def chebyshev_g(order=ORDER, ripple_db=RIPPLE_DB):
+    beta = np.log(1 / np.tanh(ripple_db * np.log(10) / 40))
+    gamma = np.sinh(beta / (2 * order))
+    k = np.arange(1, order + 1)
+    a = np.sin((2 * k - 1) * np.pi / (2 * order))
+    b = gamma**2 + np.sin(k * np.pi / order) ** 2
+    g = [2 * a[0] / gamma]
+    for i in range(1, order):
+        g.append(4 * a[i - 1] * a[i] / (b[i - 1] * g[i - 1]))
+    return np.array(g)
+
+
+def leapfrog():
+    """Signal-flow graph g_k x_k' = sum_j A_kj x_j + b_k u of the ladder.
+
+    States are V1, I2, V3, I4, V5 with unit terminations. The input
+    branch carries 2u, so the DC gain is 1.
+    """
+    a = np.zeros((ORDER, ORDER))
+    for k in range(ORDER - 1):
+        a[k, k + 1] = -1.0
+        a[k + 1, k] = 1.0
+    a[0, 0] = -1.0
+    a[-1, -1] = -1.0
+    b = np.zeros(ORDER)
+    b[0] = 2.0
+    return a, b
+
+
+def states(w, g, a, b):
+    """State phasors for a unit input at normalised frequencies w."""
+    w = np.atleast_1d(w)
+    return np.array([np.linalg.solve(1j * x * np.diag(g) - a, b) for x in w])
+
+
+def cutoff_ratio(g):
+    a, b = leapfrog()
+    drop = lambda w: abs(states(w, g, a, b)[0, -1]) - 10 ** (-3 / 20)
+    return optimize.brentq(drop, 1.0, 1.5, xtol=1e-12)
+
+
+def peaks(g):
+    """Peak of each state relative to the output's peak, and where it is."""
+    a, b = leapfrog()
+    w = np.linspace(0, 1.5, 3001)
+    mag = abs(states(w, g, a, b))
+    top, where = [], []
+    for k in range(ORDER):
+        i = int(np.argmax(mag[:, k]))
+        if i == 0:
+            top.append(mag[0, k])
+            where.append(0.0)
+            continue
+        best = optimize.minimize_scalar(
+            lambda x: -abs(states(x, g, a, b)[0, k]),
+            bounds=(w[i - 1], w[i + 1]), method="bounded",
+            options={"xatol": 1e-9})
+        top.append(-best.fun)
+        where.append(best.x)
+    top = np.array(top)
+    return top / top[-1], np.array(where)
+
+
+def resistor(l, sheet="nom", temp=R_CENTRE_TEMP, w=RES_WIDTH):
+    weff = w - 0.001
+    head = HEAD_SHEET * HEAD[sheet] / (weff + 0.1558)
+    dt = temp - TNOM
+    body = SHEET[sheet] * (l + 0.247) / weff * (1 + TC1 * dt + TC2 * dt**2)
+    return head + body
+
+
+def resistor_length(value):
+    l = optimize.brentq(lambda l: resistor(l) - value, 0.0, 1e4, xtol=1e-9)
+    return round(l / GRID) * GRID
+
+
+def mim_side(c):
+    side = np.sqrt(c / MIM_AREA) - MIM_DW
+    return round(side / GRID) * GRID
+
+
+def mim(side):
+    return MIM_AREA * (side + MIM_DW) ** 2
+
+
+class Design:
+    """The swing-scaled active-RC leapfrog at one resistor level."""
+
+    def __init__(self):
+        self.g = chebyshev_g()
+        self.ratio = cutoff_ratio(self.g)
+        self.band_edge = F3DB / self.ratio
+        self.peak, self.peak_at = peaks(self.g)
+        self.a, self.b = leapfrog()
+        omega = 2 * np.pi * self.band_edge
+        self.c_nominal = self.g / (omega * R_LEVEL)
+        self.c_scaled = self.c_nominal * self.peak
+        self.c0 = C0_SHARE * self.c_scaled
+        self.cu = CU_SHARE * self.c_scaled
+        self.resistors = self.branches()
+
+    def branches(self):
+        """(name, into, from, sign, ohm); from None is the mixer input."""
+        rows = [("rin", 0, None, 1, R_LEVEL / self.b[0] - R_MIXER)]
+        for k, j in zip(*np.nonzero(self.a)):
+            name = f"r{k + 1}{j + 1}"
+            rows.append((name, k, j, int(np.sign(self.a[k, j])),
+                         R_LEVEL / (abs(self.a[k, j]) * self.peak[j])))
+        return rows
+
+    def network(self, scale=None, c_scale=1.0):
+        """Conductances, input vector, capacitors and the resistors of one side."""
+        scale = scale or {}
+        g = np.zeros((ORDER, ORDER))
+        b = np.zeros(ORDER)
+        ohms = {}
+        for name, k, j, sign, ohm in self.resistors:
+            ohms[name] = ohm * scale.get(name, 1.0)
+            if j is None:
+                b[k] = 1 / (ohms[name] + R_MIXER)
+            else:
+                g[k, j] += sign / ohms[name]
+        return g, b, self.c_scaled * c_scale, ohms
+
+    def response(self, f, scale=None, c_scale=1.0):
+        g, b, c, _ = self.network(scale, c_scale)
+        w = 2 * np.pi * np.atleast_1d(f)
+        return np.array([np.linalg.solve(1j * x * np.diag(c) - g, b)[-1]
+                         for x in w])
+
+    def ripple_db(self, stop=0.8 * F3DB, points=4001):
+        db = 20 * np.log10(abs(self.response(np.linspace(1e5, stop, points))))
+        return db.max() - db.min()
+
+    def rejection_db(self, f):
+        return -20 * np.log10(abs(self.response(f)[0] / self.response(1.0)[0]))
+
+    def noise_uvrms(self, sheet="high", temp=NOISE_TEMP):
+        """Resistor noise referred to the input, differential, mixer noiseless.
+
+        The code holds RC, so C falls as the resistors rise.
+        """
+        scale = {name: resistor(resistor_length(ohm), sheet, temp)
+                 / resistor(resistor_length(ohm))
+                 for name, _, _, _, ohm in self.resistors}
+        g, b, c, ohms = self.network(scale, 1 / scale["r55"])
+        kt4 = 4 * K_BOLTZMANN * (temp + 273.15)
+
+        def density(f):
+            z = np.linalg.inv(2j * np.pi * f * np.diag(c) - g)[-1]
+            out = 0.0
+            for name, k, j, _, _ in self.resistors:
+                ohm = ohms[name]
+                series = ohm + R_MIXER if j is None else ohm
+                out += kt4 * ohm / series**2 * abs(z[k]) ** 2
+            return 2 * out / abs(z[0] * b[0]) ** 2
+
+        f = np.geomspace(*NOISE_BAND, 2001)
+        total = integrate.simpson([density(x) for x in f], x=f)
+        return 1e6 * np.sqrt(total)
+
+    def values(self):
+        lines = ["* generated by synth/ladder.py (python3 -m synth.ladder --write), do not edit"]
+        lines.append(f"* band edge {self.band_edge / 1e6:.4f} MHz, r level {R_LEVEL:.0f} ohm, res_high_po w {RES_WIDTH} um")
+        lines.append(f".param rw = {RES_WIDTH:g}")
+        for name, _, _, _, ohm in self.resistors:
+            lines.append(f".param {name}_l = {resistor_length(ohm):.3f}  $ {ohm:.1f} ohm")
+        for k in range(ORDER):
+            c0, cu = mim_side(self.c0[k] / C0_PLATES), mim_side(self.cu[k])
+            swu = SWITCH_UM_PER_PF * self.cu[k] * 1e12
+            lines.append(f".param c{k + 1}_c0 = {c0:.3f} c{k + 1}_cu = {cu:.3f} "
+                         f"c{k + 1}_swu = {swu:.2f}  $ c {self.c_scaled[k] * 1e12:.3f} pF")
+        return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--write", action="store_true")
+    args = parser.parse_args()
+    d = Design()
+    print("g", np.round(d.g, 4))
+    print(f"f3db / band edge {d.ratio:.4f}, band edge {d.band_edge / 1e6:.3f} MHz")
+    print("peaks", np.round(d.peak, 3), "at", np.round(d.peak_at, 3))
+    print("c nominal pF", np.round(d.c_nominal * 1e12, 3))
+    print("c scaled pF", np.round(d.c_scaled * 1e12, 3))
+    for name, k, j, sign, ohm in d.resistors:
+        print(f"{name} {ohm:8.1f} ohm  l {resistor_length(ohm):.3f} um")
+    print(f"ripple {d.ripple_db():.3f} dB, rejection {d.rejection_db(20e6):.2f} dB at 20 MHz, "
+          f"{d.rejection_db(40e6):.2f} dB at 40 MHz")
+    print(f"resistor noise {d.noise_uvrms():.1f} uVrms")
+    if args.write:
+        VALUES.write_text(d.values())
+        print("wrote", VALUES.relative_to(ROOT))
+
+
+if __name__ == "__main__":
+    main()
