@@ -3,11 +3,18 @@ PYTHON ?= python3
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl test signoff tt clean
+.PHONY: all rtl benches test signoff tt clean
 
-all: rtl
+BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
+
+all: rtl benches
 
 rtl: build/rtl/boclin_tune.spice
+
+benches: build/benches/boclin_filter_probed.spice
+
+build/benches/boclin_filter_probed.spice: cells/boclin_filter.spice benches/probe_filter.py
+	$(PYTHON) benches/probe_filter.py $< $@
 
 build/rtl/boclin_tune.json: rtl/boclin_tune.sv rtl/synth.tcl
 	mkdir -p build/rtl
@@ -24,6 +31,11 @@ signoff: all
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+tt: all
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
 	done
 
 clean:

@@ -1,10 +1,10 @@
-boclin power-up, code write and selectivity
+filter_tran: boclin from power-up, a code write, then a wanted tone and a blocker
 .include cells/boclin.spice
 
 .param code=12
 .param rforce=1
-.param tramp=1u trelease=1.5u twrite=2.5u ttone=4u tstop=6u
-.param tone=0.1
+.param tramp=1u trelease=1.5u twrite=2.5u twrite2=3u ttone=4u tstop=7u
+.param tone=0.2
 
 * supply, references and adc
 vsup vsupply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -25,16 +25,18 @@ vblockn sn wantn sin(0 {-tone/2} 20meg {ttone})
 rmixp sp inp 200
 rmixn sn inn 200
 
-* logic inputs through buf_2, 1 ns edges
+* logic inputs through buf_2, 1 ns edges; the complement of the code goes in first,
+* so every code line must toggle on the second write
 vrst rstsource 0 dc 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
-vwr wrsource 0 dc 0 pwl(0 0 {twrite-20n} 0 {twrite-19n} {vdd} {twrite+20n} {vdd} {twrite+21n} 0)
-vclk clksource 0 dc 0 pwl(0 0 {twrite-10n} 0 {twrite-9n} {vdd} {twrite} {vdd} {twrite+1n} 0
-+ {twrite+10n} 0 {twrite+11n} {vdd} {twrite+20n} {vdd} {twrite+21n} 0)
-vwd0 wdsource0 0 dc 0 pwl(0 0 {tramp} {vdd*(code-2*floor(code/2))})
-vwd1 wdsource1 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
-vwd2 wdsource2 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/4)-2*floor(code/8))})
-vwd3 wdsource3 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/8)-2*floor(code/16))})
-vwd4 wdsource4 0 dc 0 pwl(0 0 {tramp} {vdd*(floor(code/16)-2*floor(code/32))})
+vwr wrsource 0 dc 0 pwl(0 0 {twrite-20n} 0 {twrite-19n} {vdd} {twrite+20n} {vdd} {twrite+21n} 0
++ {twrite2-20n} 0 {twrite2-19n} {vdd} {twrite2+20n} {vdd} {twrite2+21n} 0)
+vclk clksource 0 dc 0 pwl(0 0 {twrite} 0 {twrite+1n} {vdd} {twrite+10n} {vdd} {twrite+11n} 0
++ {twrite2} 0 {twrite2+1n} {vdd} {twrite2+10n} {vdd} {twrite2+11n} 0)
+vwd0 wdsource0 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/1)-2*floor((31-code)/2))} {twrite2-40n} {vdd*(floor((31-code)/1)-2*floor((31-code)/2))} {twrite2-39n} {vdd*(floor(code/1)-2*floor(code/2))})
+vwd1 wdsource1 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/2)-2*floor((31-code)/4))} {twrite2-40n} {vdd*(floor((31-code)/2)-2*floor((31-code)/4))} {twrite2-39n} {vdd*(floor(code/2)-2*floor(code/4))})
+vwd2 wdsource2 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/4)-2*floor((31-code)/8))} {twrite2-40n} {vdd*(floor((31-code)/4)-2*floor((31-code)/8))} {twrite2-39n} {vdd*(floor(code/4)-2*floor(code/8))})
+vwd3 wdsource3 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/8)-2*floor((31-code)/16))} {twrite2-40n} {vdd*(floor((31-code)/8)-2*floor((31-code)/16))} {twrite2-39n} {vdd*(floor(code/8)-2*floor(code/16))})
+vwd4 wdsource4 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/16)-2*floor((31-code)/32))} {twrite2-40n} {vdd*(floor((31-code)/16)-2*floor((31-code)/32))} {twrite2-39n} {vdd*(floor(code/16)-2*floor(code/32))})
 xbrst rstsource 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xbwr wrsource 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
 xbclk clksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
@@ -60,42 +62,55 @@ rforce3 force3 xdut.code3 {rforce}
 rforce4 force4 xdut.code4 {rforce}
 
 .csparam vdd_value={vdd}
-.csparam code_value={code}
 .csparam trelease={trelease}
 .csparam twrite={twrite}
+.csparam twrite2={twrite2}
 .csparam ttone={ttone}
 .csparam tstop={tstop}
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(sp) v(sn) i(vsup) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
 .include benches/code_search.inc
+
+echo "code = $&search_code"
 
 alterparam rforce=1e12
 reset
 tran 0.5n $&tstop 0 0.5n
 
-* code lines after reset and after the write
+* code lines after reset and after each write
 let vhalf = vdd_value/2
 let after_reset = (trelease+twrite)/2
-let after_write = (twrite+ttone)/2
+let after_first = (twrite+twrite2)/2
+let after_second = (twrite2+ttone)/2
 meas tran reset0 find v(xdut.code0) at=$&after_reset
 meas tran reset1 find v(xdut.code1) at=$&after_reset
 meas tran reset2 find v(xdut.code2) at=$&after_reset
 meas tran reset3 find v(xdut.code3) at=$&after_reset
 meas tran reset4 find v(xdut.code4) at=$&after_reset
-meas tran write0 find v(xdut.code0) at=$&after_write
-meas tran write1 find v(xdut.code1) at=$&after_write
-meas tran write2 find v(xdut.code2) at=$&after_write
-meas tran write3 find v(xdut.code3) at=$&after_write
-meas tran write4 find v(xdut.code4) at=$&after_write
-let reset_code = (reset0 > vhalf) + 2*(reset1 > vhalf) + 4*(reset2 > vhalf) + 8*(reset3 > vhalf) + 16*(reset4 > vhalf)
-let written_code = (write0 > vhalf) + 2*(write1 > vhalf) + 4*(write2 > vhalf) + 8*(write3 > vhalf) + 16*(write4 > vhalf)
-let code_errors = (reset_code ne 12) + (written_code ne code_value)
+meas tran first0 find v(xdut.code0) at=$&after_first
+meas tran first1 find v(xdut.code1) at=$&after_first
+meas tran first2 find v(xdut.code2) at=$&after_first
+meas tran first3 find v(xdut.code3) at=$&after_first
+meas tran first4 find v(xdut.code4) at=$&after_first
+meas tran second0 find v(xdut.code0) at=$&after_second
+meas tran second1 find v(xdut.code1) at=$&after_second
+meas tran second2 find v(xdut.code2) at=$&after_second
+meas tran second3 find v(xdut.code3) at=$&after_second
+meas tran second4 find v(xdut.code4) at=$&after_second
+let reset_code = 1*(reset0 gt vhalf) + 2*(reset1 gt vhalf) + 4*(reset2 gt vhalf) + 8*(reset3 gt vhalf) + 16*(reset4 gt vhalf)
+let first_code = 1*(first0 gt vhalf) + 2*(first1 gt vhalf) + 4*(first2 gt vhalf) + 8*(first3 gt vhalf) + 16*(first4 gt vhalf)
+let second_code = 1*(second0 gt vhalf) + 2*(second1 gt vhalf) + 4*(second2 gt vhalf) + 8*(second3 gt vhalf) + 16*(second4 gt vhalf)
+let complement = 31 - search_code
+let code_errors = (reset_code ne 12) + (first_code ne complement) + (second_code ne search_code)
 echo "code_reset = $&reset_code"
-echo "code_written = $&written_code"
+echo "code_first = $&first_code"
+echo "code_written = $&second_code"
 echo "code_errors = $&code_errors"
 
-meas tran supply_current avg i(vsup) from=$&ttone to=$&tstop
+* idle power, written code, before the tones
+meas tran supply_current avg i(vsup) from=$&after_second to=$&ttone
 let power = -supply_current*vdd_value*1e3
 echo "power_mw = $&power"
 

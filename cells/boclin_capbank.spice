@@ -1,7 +1,6 @@
-.subckt boclin_capbank a b d0 d1 d2 d3 d4 vss c0w=27.70 c0l=27.70 cuw=12.70 cul=12.70 swu=16.5
-* c0 is six parallel cap_mim_m3_1 of c0w x c0l, because one plate is 30 um at most.
-* the synthesis sets swu = 40 um per pF of cu, i.e. 0.08*(cuw+0.15)*(cul+0.15), so ron*cu is
-* the same 30 ps (tt) in every bank and every bit, and the open drains add 2.5% to code 0.
+.subckt boclin_capbank a b d0 d1 d2 d3 d4 vss c0w=27.755 c0l=27.755 cuw=12.725 cul=12.725 swu=6.63
+* c0 is six parallel plates, because one plate is 30 um at most. swu is 20 um of switch
+* per pF of unit, so ron*cu and the phase lead it gives are alike in every bank and bit.
 
 * fixed part, bottom plate on the output
 xc0_0 a b sky130_fd_pr__cap_mim_m3_1 w={c0w} l={c0l}
