@@ -70,7 +70,7 @@ rforce4 force4 xdut.code4 {rforce}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sp) v(sn) i(vsup) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
+save v(outp) v(outn) v(sp) v(sn) i(vsup) v(xdut.xfilter.line0) v(xdut.xfilter.line1) v(xdut.xfilter.line2) v(xdut.xfilter.line3) v(xdut.xfilter.line4)
 .include benches/code_search.inc
 
 echo "code = $&search_code"
@@ -79,26 +79,26 @@ alterparam rforce=1e12
 reset
 tran 0.5n $&tstop 0 0.5n
 
-* code lines after reset and after each write
+* code lines at the banks after reset and after each write
 let vhalf = vdd_value/2
 let after_reset = (trelease+twrite)/2
 let after_first = (twrite+twrite2)/2
 let after_second = (twrite2+ttone)/2
-meas tran reset0 find v(xdut.code0) at=$&after_reset
-meas tran reset1 find v(xdut.code1) at=$&after_reset
-meas tran reset2 find v(xdut.code2) at=$&after_reset
-meas tran reset3 find v(xdut.code3) at=$&after_reset
-meas tran reset4 find v(xdut.code4) at=$&after_reset
-meas tran first0 find v(xdut.code0) at=$&after_first
-meas tran first1 find v(xdut.code1) at=$&after_first
-meas tran first2 find v(xdut.code2) at=$&after_first
-meas tran first3 find v(xdut.code3) at=$&after_first
-meas tran first4 find v(xdut.code4) at=$&after_first
-meas tran second0 find v(xdut.code0) at=$&after_second
-meas tran second1 find v(xdut.code1) at=$&after_second
-meas tran second2 find v(xdut.code2) at=$&after_second
-meas tran second3 find v(xdut.code3) at=$&after_second
-meas tran second4 find v(xdut.code4) at=$&after_second
+meas tran reset0 find v(xdut.xfilter.line0) at=$&after_reset
+meas tran reset1 find v(xdut.xfilter.line1) at=$&after_reset
+meas tran reset2 find v(xdut.xfilter.line2) at=$&after_reset
+meas tran reset3 find v(xdut.xfilter.line3) at=$&after_reset
+meas tran reset4 find v(xdut.xfilter.line4) at=$&after_reset
+meas tran first0 find v(xdut.xfilter.line0) at=$&after_first
+meas tran first1 find v(xdut.xfilter.line1) at=$&after_first
+meas tran first2 find v(xdut.xfilter.line2) at=$&after_first
+meas tran first3 find v(xdut.xfilter.line3) at=$&after_first
+meas tran first4 find v(xdut.xfilter.line4) at=$&after_first
+meas tran second0 find v(xdut.xfilter.line0) at=$&after_second
+meas tran second1 find v(xdut.xfilter.line1) at=$&after_second
+meas tran second2 find v(xdut.xfilter.line2) at=$&after_second
+meas tran second3 find v(xdut.xfilter.line3) at=$&after_second
+meas tran second4 find v(xdut.xfilter.line4) at=$&after_second
 let reset_code = 1*(reset0 gt vhalf) + 2*(reset1 gt vhalf) + 4*(reset2 gt vhalf) + 8*(reset3 gt vhalf) + 16*(reset4 gt vhalf)
 let first_code = 1*(first0 gt vhalf) + 2*(first1 gt vhalf) + 4*(first2 gt vhalf) + 8*(first3 gt vhalf) + 16*(first4 gt vhalf)
 let second_code = 1*(second0 gt vhalf) + 2*(second1 gt vhalf) + 4*(second2 gt vhalf) + 8*(second3 gt vhalf) + 16*(second4 gt vhalf)

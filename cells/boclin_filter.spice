@@ -12,17 +12,29 @@ xint3 vg3p vg3n o3p o3n vcm cmc3 cmc3 ib3 vdd vss boclin_opamp
 xint4 vg4p vg4n o4p o4n vcm cmc4 cmc4 ib4 vdd vss boclin_opamp
 xint5 vg5p vg5n outp outn vcm cmc5 cmc5 ib5 vdd vss boclin_opamp
 
+* code lines, each runs past all ten banks
+rw_code0 code0 line0 60  ; wire, 600 um of metal2
+rw_code1 code1 line1 60
+rw_code2 code2 line2 60
+rw_code3 code3 line3 60
+rw_code4 code4 line4 60
+cw_line0 line0 vss 80f  ; wire
+cw_line1 line1 vss 80f
+cw_line2 line2 vss 80f
+cw_line3 line3 vss 80f
+cw_line4 line4 vss 80f
+
 * integrating banks, a on the virtual ground and b on the opposite output
-xbank1p vg1p o1n code0 code1 code2 code3 code4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
-xbank1n vg1n o1p code0 code1 code2 code3 code4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
-xbank2p vg2p o2n code0 code1 code2 code3 code4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
-xbank2n vg2n o2p code0 code1 code2 code3 code4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
-xbank3p vg3p o3n code0 code1 code2 code3 code4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
-xbank3n vg3n o3p code0 code1 code2 code3 code4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
-xbank4p vg4p o4n code0 code1 code2 code3 code4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
-xbank4n vg4n o4p code0 code1 code2 code3 code4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
-xbank5p vg5p outn code0 code1 code2 code3 code4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
-xbank5n vg5n outp code0 code1 code2 code3 code4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
+xbank1p vg1p o1n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
+xbank1n vg1n o1p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
+xbank2p vg2p o2n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
+xbank2n vg2n o2p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
+xbank3p vg3p o3n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
+xbank3n vg3n o3p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
+xbank4p vg4p o4n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
+xbank4n vg4n o4p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
+xbank5p vg5p outn line0 line1 line2 line3 line4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
+xbank5n vg5n outp line0 line1 line2 line3 line4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
 
 * input and first integrator, negative signs by crossed wires
 xrinp inp vg1p vss sky130_fd_pr__res_high_po w={rw} l={rin_l}

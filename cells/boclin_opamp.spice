@@ -1,6 +1,3 @@
-* Two-stage fully differential op-amp with current-reusing feedforward. The feedforward pair
-* (mffp, mffn) carries the whole output branch current, in series with the second stage (m2p, m2n).
-
 .subckt boclin_opamp inp inn outp outn vcm cmc_out cmc_in ib vdd vss
 
 * bias diode, 50 ua from the bias block
@@ -8,22 +5,26 @@ xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=
 
 * first stage, pmos pair on its own well
 xmt1 s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2  ; 8 x bias, 400 ua
-xm1p d1p inp s1 s1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2  ; 1 ua/um, weak inversion for headroom and noise
+xm1p d1p inp s1 s1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2  ; 1 ua/um, weak inversion for headroom and noise, 0.18 um for output resistance
 xm1n d1n inn s1 s1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * first-stage loads, diodes hold the common mode, the cross pair cancels most of their conductance
-xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=64.2 l=1 nf=16 ad=9.309 as=10.47 pd=68.84 ps=77.45  ; diode
-xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=64.2 l=1 nf=16 ad=9.309 as=10.47 pd=68.84 ps=77.45
-xmcp d1p d1n vss vss sky130_fd_pr__nfet_01v8 w=69.8 l=1 nf=16 ad=10.12 as=11.39 pd=74.44 ps=83.75  ; cross pair, slightly wider than the diode
-xmcn d1n d1p vss vss sky130_fd_pr__nfet_01v8 w=69.8 l=1 nf=16 ad=10.12 as=11.39 pd=74.44 ps=83.75
+* The cross pair is 8% wider than the diode, which leaves about 40 uS per side with the input pair's
+* output conductance. Wider still gives more gain but brings the first stage nearer to latching.
+xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=64.4 l=1 nf=16 ad=9.338 as=10.51 pd=69.04 ps=77.67  ; 1.4 ua/um, 1 um long against flicker noise
+xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=64.4 l=1 nf=16 ad=9.338 as=10.51 pd=69.04 ps=77.67
+xmcp d1p d1n vss vss sky130_fd_pr__nfet_01v8 w=69.6 l=1 nf=16 ad=10.09 as=11.35 pd=74.24 ps=83.52  ; cross pair
+xmcn d1n d1p vss vss sky130_fd_pr__nfet_01v8 w=69.6 l=1 nf=16 ad=10.09 as=11.35 pd=74.24 ps=83.52
 
 * second stage, mirrors the loads five to one
-xm2p outp d1p vss vss sky130_fd_pr__nfet_01v8 w=670 l=1 nf=128 ad=97.15 as=98.67 pd=707.1 ps=718.2  ; 1 ma
+xm2p outp d1p vss vss sky130_fd_pr__nfet_01v8 w=670 l=1 nf=128 ad=97.15 as=98.67 pd=707.1 ps=718.2  ; 1 ma, same length as the loads
 xm2n outn d1n vss vss sky130_fd_pr__nfet_01v8 w=670 l=1 nf=128 ad=97.15 as=98.67 pd=707.1 ps=718.2
 
 * feedforward pair on its own well, drains are the outputs
-xmtf sf cmc_in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8  ; 2 ma from the cmfb, short for headroom
-xmffp outp inn sf sf sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=96 ad=72.5 as=74.01 pd=527.8 ps=538.8  ; 3 ua/um
+* The output branch current flows through this pair and the second stage in series, so the
+* feedforward path costs no current. Its left-half-plane zero takes back the phase of the second pole; there is no miller capacitor.
+xmtf sf cmc_in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8  ; 2 ma set by the cmfb, 0.15 um for headroom
+xmffp outp inn sf sf sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=96 ad=72.5 as=74.01 pd=527.8 ps=538.8  ; 2 ua/um, 0.15 um because its source sits 0.9 v above vcm
 xmffn outn inp sf sf sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=96 ad=72.5 as=74.01 pd=527.8 ps=538.8
 
 * common-mode control
