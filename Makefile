@@ -1,5 +1,8 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -9,18 +12,23 @@ BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
 all: rtl benches
 
+$(PACKAGES): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
 rtl: build/rtl/boclin_tune.spice
 
 benches: build/benches/boclin_filter_probed.spice
 
-build/benches/boclin_filter_probed.spice: cells/boclin_filter.spice benches/probe_filter.py
+build/benches/boclin_filter_probed.spice: cells/boclin_filter.spice benches/probe_filter.py $(PACKAGES)
 	$(PYTHON) benches/probe_filter.py $< $@
 
 build/rtl/boclin_tune.json: rtl/boclin_tune.sv rtl/synth.tcl
 	mkdir -p build/rtl
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
-build/rtl/boclin_tune.spice: build/rtl/boclin_tune.json rtl/json_to_spice.py
+build/rtl/boclin_tune.spice: build/rtl/boclin_tune.json rtl/json_to_spice.py $(PACKAGES)
 	$(PYTHON) rtl/json_to_spice.py $< $(KIT_SPICE) boclin_tune $@
 
 test: all

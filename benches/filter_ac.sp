@@ -64,6 +64,12 @@ echo "ripple_db = $&ripple"
 echo "rej20_db = $&rej20"
 echo "rej40_db = $&rej40"
 echo "dc_gain_db = $&dc_db"
+
+* response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+let response_db = gain
+wrdata response.txt response_db
 .endc
 
 .end

@@ -46,6 +46,39 @@ PMOS threshold against length
    feedforward pairs, the CMFB pair) is therefore kept at 0.15 to 0.18 um, where it leaves room
    for its tail at 1.62 V.
 
+Short pfet_01v8 output resistance
+   At l = 0.15 um a pfet_01v8 has a gds/Id of 1.3 to 1.6 per volt. The feedforward pair loads
+   the outputs directly and costs about 4 dB of DC gain, and the first stage relies on its
+   cross-coupled loads to cancel the input pair's conductance.
+
+CMFB pinned at first power-up
+   The first CMFB held the outputs at 470 mV, because its l = 0.15 um output mirror lost half of
+   its ratio at 0.36 V of drain voltage. The error amplifier now drives an 8 to 1 NMOS mirror into
+   a PMOS diode at cmc_out, 1/25 of the feedforward tail.
+
+CMFB phase margin of 18 degrees
+   The output common-mode pole (about 100 MHz) sat near the poles at cmc_out and at the error
+   amplifier's loads (about 300 MHz each). A 1 pF capacitor from the sense node to vss, with the
+   125 fF shunts across the sense resistors, makes a lag-lead (pole near 9 MHz, zero near 45 MHz)
+   that lowers the loop gain before the output pole and keeps it whole at DC.
+
+First-stage flicker noise
+   With the NMOS loads at l = 0.5 um the op-amp gave 13 nV per root hertz at 1 MHz, mostly their
+   flicker noise. Loads and second stage at l = 1 um give 8.8 nV per root hertz. The second stage
+   has the loads' length as well, because at l = 0.5 um its threshold differed by 34 mV and it
+   ran at half of its mirrored current.
+
+Latch margin of the first stage
+   A cross-pair to diode width ratio of 1.087 gave 55.1 dB at tt, but left only 13 uS of net
+   load conductance at ss_cold, close to latching. The ratio is 1.081 (52.9 dB at tt, about
+   22 uS at ss_cold).
+
+Register at ff_cold
+   At ff_cold the dfrtp_1 flops captured a 1 where their input was 0 on the first write after
+   reset, so filter_tran read code 23 for 5. The kit's cell netlists carry no junction areas or
+   wire capacitance, and the bare flop races. The kit cells are simulated with the capacitance
+   extracted from their layout (``parasitics = "c"``), and the write is then correct.
+
 Logic netlist
 -------------
 
