@@ -1,16 +1,16 @@
 .subckt boclin_cmfb outp outn vcm cmc_out ib vdd vss
 
 * sense
-* The 1 pf capacitor and the shunt capacitors make a lag-lead, pole near 9 mhz and zero near 45 mhz,
-* that lowers the loop gain fivefold before the output pole while keeping its full value at dc.
+* The shunt and ground capacitors make a lag-lead, pole near 5 mhz and zero near 15 mhz, that lowers the
+* loop gain threefold before the output pole and keeps the phase lead at the crossing of every corner.
 xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=60  ; about 28 kohm, 5% load on the outputs
 xrsn outn sense vss sky130_fd_pr__res_high_po w=0.69 l=60
-xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76  ; 125 ff
-xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcsg sense vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pf
+xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14  ; 390 ff
+xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsg sense vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28  ; 1.6 pf
 
 * error pair against vcm
-xmet se ib vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  ; 1 x bias, 50 ua
+xmet se ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  ; 1 x bias, 50 ua, 1 ua/um for headroom
 xmes na sense se se sky130_fd_pr__pfet_01v8 w=25 l=0.18 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  ; 1 ua/um
 xmer nb vcm se se sky130_fd_pr__pfet_01v8 w=25 l=0.18 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
@@ -21,12 +21,16 @@ xmxa na nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.5
 xmxb nb na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output, sense high lowers the current into the pmos diode and raises cmc_out
-xmnc cmc_out na vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  ; 8 x the diode, 150 ua
-xmpd cmc_out cmc_out vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  ; 1/25 of the feedforward tail
+* The diode is a copy of the tail under a copy of the feedforward pair with its gate at vcm, so it sees the
+* tail's drain voltage and keeps the ratio when the tail drops into triode at ss_cold.
+xmnc cmc_out na vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=16 ad=6.38 as=7.177 pd=48.64 ps=54.72  ; 7.3 x the diode, 140 ua at balance
+xmpd rt cmc_out vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  ; 1/12.5 of the feedforward tail, 80 ua
+xmpr cmc_out vcm rt rt sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  ; same density as both feedforward halves, at the tail source's voltage
 
 * wire loads
 cw_sense sense vss 3f  ; wire, sense node
 cw_na na vss 2f
 cw_nb nb vss 2f
 cw_cmc cmc_out vss 3f
+cw_rt rt vss 2f
 .ends

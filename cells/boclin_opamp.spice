@@ -1,24 +1,24 @@
 .subckt boclin_opamp inp inn outp outn vcm cmc_out cmc_in ib vdd vss
 
 * bias diode, 50 ua from the bias block
-xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  ; 2 ua/um, long for the mirrors
+xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  ; 1 ua/um, long for the mirrors, wide for tail headroom
 
 * first stage, pmos pair on its own well
-xmt1 s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2  ; 8 x bias, 400 ua
-xm1p d1p inp s1 s1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2  ; 1 ua/um, weak inversion for headroom and noise, 0.18 um for output resistance
-xm1n d1n inn s1 s1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+xmt1 s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8  ; 8 x bias, 400 ua, 1 ua/um so it leaves triode sooner at ss_cold
+xm1p d1p inp s1 s1 sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328  ; 0.6 ua/um, weak inversion for headroom and noise, 0.18 um for output resistance
+xm1n d1n inn s1 s1 sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 
 * first-stage loads, diodes hold the common mode, the cross pair cancels most of their conductance
-* The cross pair is 8% wider than the diode, which leaves about 40 uS per side with the input pair's
-* output conductance. Wider still gives more gain but brings the first stage nearer to latching.
-xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=64.4 l=1 nf=16 ad=9.338 as=10.51 pd=69.04 ps=77.67  ; 1.4 ua/um, 1 um long against flicker noise
-xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=64.4 l=1 nf=16 ad=9.338 as=10.51 pd=69.04 ps=77.67
-xmcp d1p d1n vss vss sky130_fd_pr__nfet_01v8 w=69.6 l=1 nf=16 ad=10.09 as=11.35 pd=74.24 ps=83.52  ; cross pair
-xmcn d1n d1p vss vss sky130_fd_pr__nfet_01v8 w=69.6 l=1 nf=16 ad=10.09 as=11.35 pd=74.24 ps=83.52
+* The cross pair is 10% wider than the diode, which leaves 13 uS (ss_cold) to 50 uS (ff_cold) per side with the
+* input pair's output conductance. Wider still gives more gain but brings the first stage nearer to latching.
+xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=43 l=1.5 nf=12 ad=6.235 as=7.274 pd=46.48 ps=54.23  ; 2 ua/um, 1.5 um long against flicker noise
+xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=43 l=1.5 nf=12 ad=6.235 as=7.274 pd=46.48 ps=54.23
+xmcp d1p d1n vss vss sky130_fd_pr__nfet_01v8 w=47.3 l=1.5 nf=12 ad=6.858 as=8.002 pd=50.78 ps=59.24  ; cross pair
+xmcn d1n d1p vss vss sky130_fd_pr__nfet_01v8 w=47.3 l=1.5 nf=12 ad=6.858 as=8.002 pd=50.78 ps=59.24
 
 * second stage, mirrors the loads five to one
-xm2p outp d1p vss vss sky130_fd_pr__nfet_01v8 w=670 l=1 nf=128 ad=97.15 as=98.67 pd=707.1 ps=718.2  ; 1 ma, same length as the loads
-xm2n outn d1n vss vss sky130_fd_pr__nfet_01v8 w=670 l=1 nf=128 ad=97.15 as=98.67 pd=707.1 ps=718.2
+xm2p outp d1p vss vss sky130_fd_pr__nfet_01v8 w=447 l=1.5 nf=84 ad=64.81 as=66.36 pd=471.4 ps=482.6  ; 1 ma, five times diode and cross, same length as the loads
+xm2n outn d1n vss vss sky130_fd_pr__nfet_01v8 w=447 l=1.5 nf=84 ad=64.81 as=66.36 pd=471.4 ps=482.6
 
 * feedforward pair on its own well, drains are the outputs
 * The output branch current flows through this pair and the second stage in series, so the
