@@ -25,16 +25,28 @@ cw_line3 line3 vss 80f
 cw_line4 line4 vss 80f
 
 * integrating banks, a on the virtual ground and b on the opposite output
-xbank1p vg1p o1n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
-xbank1n vg1n o1p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
-xbank2p vg2p o2n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
-xbank2n vg2n o2p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
-xbank3p vg3p o3n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
-xbank3n vg3n o3p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
-xbank4p vg4p o4n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
-xbank4n vg4n o4p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
-xbank5p vg5p outn line0 line1 line2 line3 line4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
-xbank5n vg5n outp line0 line1 line2 line3 line4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
+* each bank is fed through a small poly resistor, whose zero at 1/(rz c) cancels the op-amps'
+* excess phase and holds the ripple near the ideal 0.5 db
+xbank1p vg1p lead1p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
+xrz1p o1n lead1p sky130_fd_pr__res_generic_po w={rzw} l={c1_rz_l}
+xbank1n vg1n lead1n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c1_c0} c0l={c1_c0} cuw={c1_cu} cul={c1_cu} swu={c1_swu}
+xrz1n o1p lead1n sky130_fd_pr__res_generic_po w={rzw} l={c1_rz_l}
+xbank2p vg2p lead2p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
+xrz2p o2n lead2p sky130_fd_pr__res_generic_po w={rzw} l={c2_rz_l}
+xbank2n vg2n lead2n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c2_c0} c0l={c2_c0} cuw={c2_cu} cul={c2_cu} swu={c2_swu}
+xrz2n o2p lead2n sky130_fd_pr__res_generic_po w={rzw} l={c2_rz_l}
+xbank3p vg3p lead3p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
+xrz3p o3n lead3p sky130_fd_pr__res_generic_po w={rzw} l={c3_rz_l}
+xbank3n vg3n lead3n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
+xrz3n o3p lead3n sky130_fd_pr__res_generic_po w={rzw} l={c3_rz_l}
+xbank4p vg4p lead4p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
+xrz4p o4n lead4p sky130_fd_pr__res_generic_po w={rzw} l={c4_rz_l}
+xbank4n vg4n lead4n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c4_c0} c0l={c4_c0} cuw={c4_cu} cul={c4_cu} swu={c4_swu}
+xrz4n o4p lead4n sky130_fd_pr__res_generic_po w={rzw} l={c4_rz_l}
+xbank5p vg5p lead5p line0 line1 line2 line3 line4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
+xrz5p outn lead5p sky130_fd_pr__res_generic_po w={rzw} l={c5_rz_l}
+xbank5n vg5n lead5n line0 line1 line2 line3 line4 vss boclin_capbank c0w={c5_c0} c0l={c5_c0} cuw={c5_cu} cul={c5_cu} swu={c5_swu}
+xrz5n outp lead5n sky130_fd_pr__res_generic_po w={rzw} l={c5_rz_l}
 
 * input and first integrator, negative signs by crossed wires
 xrinp inp vg1p vss sky130_fd_pr__res_high_po w={rw} l={rin_l}

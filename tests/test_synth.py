@@ -50,6 +50,14 @@ def test_resistor_model():
     assert ladder.resistor(ladder.resistor_length(5e3)) == pytest.approx(5e3, rel=2e-4)
 
 
+def test_lead_resistors(design):
+    for c in design.c_scaled:
+        rz = ladder.lead(ladder.lead_length(ladder.lead_resistor(c)))
+        assert rz * c == pytest.approx(350e-12, rel=0.01)
+    # res_generic_po w=4 l=3.16 reads 38.6 ohm: 48.2 ohm per square over 3.944 um of width
+    assert ladder.lead(3.16) == pytest.approx(38.62, abs=0.05)
+
+
 def test_mim_sides(design):
     for c in np.concatenate([design.c0 / ladder.C0_PLATES, design.cu]):
         assert ladder.mim(ladder.mim_side(c)) == pytest.approx(c, rel=1e-3)
