@@ -73,6 +73,38 @@ Latch margin of the first stage
    load conductance at ss_cold, close to latching. The ratio is 1.081 (52.9 dB at tt, about
    22 uS at ss_cold).
 
+Output common mode off by up to 52 mV
+   The feedforward tail and the CMFB's PMOS diode were both 0.15 um long but at very different
+   drain voltages, so their current ratio ran from 9 (ss_cold, tail in triode) to 30 (ff_hot),
+   and the outputs sat 34 mV low to 52 mV high. The diode became a copy of the tail under a copy
+   of the feedforward pair with its gate at vcm, so it sees the tail's drain voltage. The block
+   bench now reads 582 to 614 mV. More error gain moved it by about 1 mV and cost up to
+   30 degrees of margin, because what is left is set by current ratios.
+
+CMFB margin at ss_cold
+   In the filter the CMFB loops had 45 degrees at ss_cold. The tail in triode couples the
+   output common mode back through the virtual grounds and the integrating capacitors, which
+   adds lag from 10 to 40 MHz, and a larger ground capacitor on the sense node made it worse
+   (35 degrees). Shunt capacitors of 390 fF across the sense resistors with 1.6 pF to vss put a
+   zero near 15 MHz, and the worst loop now has 82 degrees at ss_cold.
+
+Shorter input pair
+   An input pair at l = 0.15 um, for headroom, cost 15 dB of DC gain, because its output
+   conductance is 2.5 times higher and upsets the cancellation in the cross-coupled load. The
+   pair stays at 0.18 um and was made wider instead.
+
+Longer first-stage loads
+   Loads of 2 um cut the noise by 27% but left 44.6 dB of gain at ff_hot and 1.13 dB of ripple.
+   They are 1.5 um long, with the cross pair 10% wider than the diodes.
+
+Ripple over 1 dB at ff_hot
+   With the quieter op-amp the ripple reached 0.87 dB at tt and 1.11 dB at ff_hot, against 0.50 dB
+   for the ideal ladder. The op-amps' excess phase raises the Q of the resonant loops. A resistor
+   in series with each bank puts a zero at 1/(rz c) that cancels it. Ideal resistors with
+   rz c of 160, 250 and 350 ps gave 0.66, 0.61 and 0.54 dB at tt and 0.84, 0.69 and 0.64 dB at
+   ff_hot, and the op-amp margins fell by about 8 degrees. The synthesis sizes a res_generic_po
+   for each bank at 350 ps.
+
 Register at ff_cold
    At ff_cold the dfrtp_1 flops captured a 1 where their input was 0 on the first write after
    reset, so filter_tran read code 23 for 5. The kit's cell netlists carry no junction areas or

@@ -16,6 +16,10 @@ F3DB = 10e6
 R_LEVEL = 5e3
 R_MIXER = 200.0
 
+# the input branch is made this much stronger to centre the 1 MHz gain over the corners, where
+# the op-amps' finite gain took it to -0.09 dB (ss_hot) and -0.50 dB (ff_cold)
+GAIN_TRIM_DB = 0.25
+
 C0_SHARE = 0.70
 UNITS = 31
 C0_PLATES = 6
@@ -165,7 +169,7 @@ class Design:
 
     def branches(self):
         """(name, into, from, sign, ohm); from None is the mixer input."""
-        rows = [("rin", 0, None, 1, R_LEVEL / self.b[0] - R_MIXER)]
+        rows = [("rin", 0, None, 1, R_LEVEL / self.b[0] / 10 ** (GAIN_TRIM_DB / 20) - R_MIXER)]
         for k, j in zip(*np.nonzero(self.a)):
             name = f"r{k + 1}{j + 1}"
             rows.append((name, k, j, int(np.sign(self.a[k, j])),

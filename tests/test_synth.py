@@ -27,7 +27,11 @@ def test_scaled_states_peak_alike(design):
     g, b, c, _ = design.network()
     f = np.linspace(0, 1.5 * design.band_edge, 3001)
     top = np.max([abs(np.linalg.solve(2j * np.pi * x * np.diag(c) - g, b)) for x in f], axis=0)
-    assert top == pytest.approx(np.ones(5), rel=2e-3)
+    assert top / top[-1] == pytest.approx(np.ones(5), rel=2e-3)
+
+
+def test_gain_trim(design):
+    assert 20 * np.log10(abs(design.response(1.0)[0])) == pytest.approx(0.25, abs=1e-3)
 
 
 def test_capacitors(design):
