@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl benches test signoff tt clean
+.PHONY: all rtl benches test signoff tt blocks plots clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
@@ -45,6 +45,14 @@ tt: all
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
 	done
+
+blocks: all
+	for bench in opamp_block bias_dc capbank_ac; do \
+	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
+	done
+
+plots: $(PACKAGES)
+	$(PYTHON) doc/plot_response.py build/signoff/boclin/spec/filter_ac/tt/response.txt doc/response_tt.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 .subckt boclin_cmfb outp outn vcm cmc_out ib vdd vss
 
 * sense
-* The shunt and ground capacitors make a lag-lead, pole near 5 mhz and zero near 15 mhz, that lowers the
+* the shunt and ground capacitors make a lag-lead, pole near 5 mhz and zero near 15 mhz, that lowers the
 * loop gain threefold before the output pole and keeps the phase lead at the crossing of every corner.
 xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=60  ; about 28 kohm, 5% load on the outputs
 xrsn outn sense vss sky130_fd_pr__res_high_po w=0.69 l=60
@@ -21,7 +21,7 @@ xmxa na nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.5
 xmxb nb na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output, sense high lowers the current into the pmos diode and raises cmc_out
-* The diode is a copy of the tail under a copy of the feedforward pair with its gate at vcm, so it sees the
+* the diode is a copy of the tail under a copy of the feedforward pair with its gate at vcm, so it sees the
 * tail's drain voltage and keeps the ratio when the tail drops into triode at ss_cold.
 xmnc cmc_out na vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=16 ad=6.38 as=7.177 pd=48.64 ps=54.72  ; 7.3 x the diode, 140 ua at balance
 xmpd rt cmc_out vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  ; 1/12.5 of the feedforward tail, 80 ua

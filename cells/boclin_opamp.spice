@@ -9,8 +9,8 @@ xm1p d1p inp s1 s1 sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=60 ad=43.5 as=44.95 p
 xm1n d1n inn s1 s1 sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 
 * first-stage loads, diodes hold the common mode, the cross pair cancels most of their conductance
-* The cross pair is 10% wider than the diode, which leaves 13 uS (ss_cold) to 50 uS (ff_cold) per side with the
-* input pair's output conductance. Wider still gives more gain but brings the first stage nearer to latching.
+* the cross pair is 10% wider than the diode, which leaves 13 us (ss_cold) to 50 us (ff_cold) per side with the
+* input pair's output conductance. wider still gives more gain but brings the first stage nearer to latching.
 xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=43 l=1.5 nf=12 ad=6.235 as=7.274 pd=46.48 ps=54.23  ; 2 ua/um, 1.5 um long against flicker noise
 xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=43 l=1.5 nf=12 ad=6.235 as=7.274 pd=46.48 ps=54.23
 xmcp d1p d1n vss vss sky130_fd_pr__nfet_01v8 w=47.3 l=1.5 nf=12 ad=6.858 as=8.002 pd=50.78 ps=59.24  ; cross pair
@@ -21,8 +21,9 @@ xm2p outp d1p vss vss sky130_fd_pr__nfet_01v8 w=447 l=1.5 nf=84 ad=64.81 as=66.3
 xm2n outn d1n vss vss sky130_fd_pr__nfet_01v8 w=447 l=1.5 nf=84 ad=64.81 as=66.36 pd=471.4 ps=482.6
 
 * feedforward pair on its own well, drains are the outputs
-* The output branch current flows through this pair and the second stage in series, so the
-* feedforward path costs no current. Its left-half-plane zero takes back the phase of the second pole; there is no miller capacitor.
+* the output branch current flows through this pair and the second stage in series, so the
+* feedforward path costs no current, and its left-half-plane zero takes back the phase of the second
+* pole without a miller capacitor.
 xmtf sf cmc_in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8  ; 2 ma set by the cmfb, 0.15 um for headroom
 xmffp outp inn sf sf sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=96 ad=72.5 as=74.01 pd=527.8 ps=538.8  ; 2 ua/um, 0.15 um because its source sits 0.9 v above vcm
 xmffn outn inp sf sf sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=96 ad=72.5 as=74.01 pd=527.8 ps=538.8

@@ -55,7 +55,8 @@ worked through a concrete case. The table keeps the result with the test or run 
      - costs margin
      - integrator phase error window of 0.3 degrees lead to 0.7 degrees lag, 1 GHz loop
        unity-gain frequency.
-     - filter_ac ripple at ss_hot and ff_cold, which belongs to the corner work
+     - the integrator phase error belongs to the corner work that follows. filter_ac already
+       judges the ripple at all five corners (0.52 to 0.59 dB with the banks' lead resistors).
    * - 8
      - The CPU estimate was low, the two-tone transient dominates (40 to 110 CPU-minutes).
      - none

@@ -23,7 +23,46 @@ temperature (-20 to 85 C).
 Results
 -------
 
-RESULTS
+Every figure below comes from the schematic (transistors, kit resistors and capacitors, junction
+areas and estimated wire loads), in the run `signoff run signoff/boclin.toml` that `make test`
+makes, at the code that each bench's search chose (filter_loops runs at codes 0 and 31). The corners are tt (1.80 V, 27 C), ss_cold
+(1.62 V, -20 C, passives low), ss_hot (1.62 V, 85 C, passives high), ff_cold (1.98 V, -20 C,
+low) and ff_hot (1.98 V, 85 C, high). No figure here comes from the model or from an extracted
+layout, since neither exists yet.
+
+| Figure | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| -3 dB cutoff | 9.7 to 10.3 MHz | 10.06 MHz | 10.14 MHz (ff_hot) | filter_ac |
+| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.54 dB | 0.59 dB (ff_hot) | filter_ac |
+| rejection at 20 MHz | 40 dB or more | 44.5 dB | 44.5 dB (tt) | filter_ac |
+| rejection at 40 MHz (stretch) | 70 dB or more | 75.3 dB | 74.8 dB (ss_cold) | filter_ac |
+| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | 10.04 to 10.09 MHz | | filter_ac |
+| ripple, 20 mismatch samples at tt | 1.0 dB or less | 0.56 dB | | filter_ac |
+| output offset, 3 sigma of 20 samples (untrimmed) | none | 16.8 mV | | filter_ac |
+| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | 84.0 degrees | 80.7 degrees (ss_hot) | filter_loops |
+| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | 71.7 degrees | 71.7 degrees (tt) | filter_loops |
+| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 179 uVrms (ss_hot) | filter_noise |
+| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 32.4 dBV | 30.1 dBV (ff_cold) | filter_iip3 |
+| power | 30 mW or less at tt | 23.5 mW | | filter_tran |
+| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | 44.4 dB | | filter_tran |
+| gain at 1 MHz | -0.5 to 0.5 dB | -0.01 dB | -0.26 dB (ff_cold) | filter_tran |
+| output settling after the supply ramp | 5 us or less | POWERUP_TT | POWERUP_WORST | filter_tran |
+| code lines wrong after reset or a write | none | 0 | 0 | filter_tran |
+
+The search chose code 11 at tt, 26 at ss_cold, 2 at ss_hot, 25 at ff_cold and 1 at ff_hot.
+filter_ac and filter_noise drive the code pins of boclin_filter from buf_2 cells. filter_tran runs
+the whole of boclin from a supply ramp with rst_n held low, then writes the complement of the
+chosen code and the code itself through the register, and checks the five code lines at the banks
+after each step.
+
+![filter response at tt](doc/response_tt.png)
+
+The plot is filter_ac's response at tt from the same run, drawn with the ideal ladder of the
+synthesis by doc/plot_response.py (`make plots`). The ideal ladder's 0.25 dB of passband gain is
+the trim of the input resistors, which centres the 1 MHz gain over the corners.
+
+The model, the logic's own bench and OpenROAD flow, and the drawn core are not built yet, so
+their rows stand in signoff/pending with the planted faults that come with them.
 
 Blocks
 ------
@@ -58,7 +97,7 @@ Use
 ---
 
 The project needs ngspice, Yosys with read_slang, the sky130A kit under $PDK_ROOT (default
-/opt/pdk), Python 3 with venv, and `signoff`, the sign-off command of this workplace, which runs the
+/opt/pdk), Python 3 with venv, and `signoff`, the sign-off command installed on the machine, which runs the
 benches at every corner and judges the figures against signoff/boclin.limits.toml. Only a last
 line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
@@ -70,3 +109,7 @@ failed is listed in signoff/pending.
 
 Both make a Python environment in build/venv with the packages of requirements.txt on first use.
 `.ci/run` installs the system packages, prints the pending list and runs `make test`.
+
+`make blocks` prints the block benches at tt (opamp_block, the op-amp alone as the most heavily
+loaded integrator, bias_dc and capbank_ac), which no row uses yet, so `signoff run` notes them
+as not run. `make plots` redraws doc/response_tt.png from the last `make test`.
