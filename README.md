@@ -46,14 +46,15 @@ layout, since neither exists yet.
 | power | 30 mW or less at tt | 23.5 mW | | filter_tran |
 | 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | 44.4 dB | | filter_tran |
 | gain at 1 MHz | -0.5 to 0.5 dB | -0.01 dB | -0.26 dB (ff_cold) | filter_tran |
-| output settling after the supply ramp | 5 us or less | POWERUP_TT | POWERUP_WORST | filter_tran |
+| output settling after the supply ramp | 5 us or less | 0.013 us | 0.025 us (ff_hot) | filter_tran |
 | code lines wrong after reset or a write | none | 0 | 0 | filter_tran |
 
 The search chose code 11 at tt, 26 at ss_cold, 2 at ss_hot, 25 at ff_cold and 1 at ff_hot.
 filter_ac and filter_noise drive the code pins of boclin_filter from buf_2 cells. filter_tran runs
 the whole of boclin from a supply ramp with rst_n held low, then writes the complement of the
 chosen code and the code itself through the register, and checks the five code lines at the banks
-after each step.
+after each step. The outputs follow vcm through the 1 us ramp, so they are within 5 mV of their
+final level 7 to 25 ns after its end.
 
 ![filter response at tt](doc/response_tt.png)
 
