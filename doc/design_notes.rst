@@ -118,3 +118,18 @@ Output drivers
    ``check -assert`` failed after ``iopadmap`` placed buf_2 drivers on the code outputs, because
    Yosys did not know the kit cells' pin directions. The script reads the Liberty file with
    ``read_liberty -lib`` first.
+
+Open targets
+------------
+
+These plan targets are not rows and are not met yet. The rows hold without them, and the corner
+work takes them up. The figures are from opamp_block (``make blocks`` and the same bench at the
+other corners) and from the sign-off run.
+
+- The op-amp's DC gain in place is 47.3 dB at ff_cold and 47.5 dB at ff_hot, against 50 dB, and
+  52.2 dB at tt against 55 dB.
+- The output common mode of opamp_block is 18 mV low at ss_cold and 14.5 mV off at ss_hot and
+  ff_hot, against 15 mV.
+- The op-amp's input noise at 1 MHz is 7.4 nV per root hertz at tt, against 6.
+- The search chose code 1 at ff_hot, so one step of range is left at the top of the bank there,
+  which the crossings with high passives must check.
