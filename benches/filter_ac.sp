@@ -2,33 +2,13 @@ filter_ac: cutoff, ripple and rejection at the code nearest 10 mhz
 
 .param code=12
 
-* supply and references
-vsup vsupply 0 {vdd}
-rsup vsupply vdd 1
-vvcm vcmsource 0 0.6
-rvcm vcmsource vcm 500
-iiref vdd iref 20u
-riref vdd iref 1meg
-
-* mixer, 200 ohm per side, and adc
+* mixer, 200 ohm per side
 vinp sp 0 dc 0.6 ac 0.5
 vinn sn 0 dc 0.6 ac 0.5 180
 rmixp sp inp 200
 rmixn sn inn 200
-cadcp outp 0 1p
-cadcn outn 0 1p
 
-* code drivers stand for the register's outputs
-vcode0 codesource0 0 {vdd*(code-2*floor(code/2))}
-vcode1 codesource1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 codesource2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 codesource3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 codesource4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-xbuf0 codesource0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-xbuf1 codesource1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-xbuf2 codesource2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xbuf3 codesource3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-xbuf4 codesource4 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+.include benches/filter_drive.inc
 
 xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 vdd 0 boclin_filter
 .include cells/boclin_filter.spice

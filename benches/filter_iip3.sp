@@ -3,15 +3,7 @@ filter_iip3: out-of-band two-tone, 20 and 41 mhz at -10 dbv each
 .param code=12
 .param tone=0.4472
 
-* supply and references
-vsup vsupply 0 {vdd}
-rsup vsupply vdd 1
-vvcm vcmsource 0 0.6
-rvcm vcmsource vcm 500
-iiref vdd iref 20u
-riref vdd iref 1meg
-
-* mixer with both tones, 200 ohm per side, and adc
+* mixer with both tones, 200 ohm per side
 vmixcm mixcm 0 0.6
 vtone1p tone1p mixcm dc 0 ac 0.5 sin(0 {tone/2} 20meg)
 vtone2p sp tone1p dc 0 sin(0 {tone/2} 41meg)
@@ -19,20 +11,8 @@ vtone1n tone1n mixcm dc 0 ac 0.5 180 sin(0 {-tone/2} 20meg)
 vtone2n sn tone1n dc 0 sin(0 {-tone/2} 41meg)
 rmixp sp inp 200
 rmixn sn inn 200
-cadcp outp 0 1p
-cadcn outn 0 1p
 
-* code drivers stand for the register's outputs
-vcode0 codesource0 0 {vdd*(code-2*floor(code/2))}
-vcode1 codesource1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 codesource2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 codesource3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 codesource4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-xbuf0 codesource0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-xbuf1 codesource1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-xbuf2 codesource2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xbuf3 codesource3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-xbuf4 codesource4 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+.include benches/filter_drive.inc
 
 xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 vdd 0 boclin_filter
 .include cells/boclin_filter.spice

@@ -134,12 +134,12 @@ def lead_resistor(c):
     return LEAD_TIME / c
 
 
-def lead_length(value):
-    return round(value * (POLY_WIDTH - POLY_DW) / POLY_SHEET / GRID) * GRID
-
-
 def lead(l):
     return POLY_SHEET * l / (POLY_WIDTH - POLY_DW)
+
+
+def lead_length(value):
+    return round(value / lead(1.0) / GRID) * GRID
 
 
 def mim_side(c):

@@ -58,7 +58,7 @@ def test_lead_resistors(design):
     for c in design.c_scaled:
         rz = ladder.lead(ladder.lead_length(ladder.lead_resistor(c)))
         assert rz * c == pytest.approx(350e-12, rel=0.01)
-    # res_generic_po w=4 l=3.16 reads 38.6 ohm: 48.2 ohm per square over 3.944 um of width
+    # one ngspice op of sky130_fd_pr__res_generic_po w=4 l=3.16 at 27 C reads 38.62 ohm
     assert ladder.lead(3.16) == pytest.approx(38.62, abs=0.05)
 
 
