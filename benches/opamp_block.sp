@@ -34,23 +34,45 @@ xrinn an vgn vss sky130_fd_pr__res_high_po w=1.41 l=8.78
 xrdp outn vgp vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 xrdn outp vgn vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 
-* integrating capacitors, 9.1 pf per side as five plates
-xcip0 vgp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip3 vgp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip4 vgp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin0 vgn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin1 vgn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin2 vgn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin3 vgn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin4 vgn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* integrating capacitors, 9.1 pf per side as five plates, through the bank's lead resistor of 38.6 ohm
+xrzp outn leadp sky130_fd_pr__res_generic_po w=4 l=3.16
+xrzn outp leadn sky130_fd_pr__res_generic_po w=4 l=3.16
+xcip0 vgp leadp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcip1 vgp leadp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcip2 vgp leadp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcip3 vgp leadp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcip4 vgp leadp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin0 vgn leadn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin1 vgn leadn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin2 vgn leadn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin3 vgn leadn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin4 vgn leadn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load, 2.17 kohm to the other virtual grounds and 0.3 pf
 xrlp outp vl vss sky130_fd_pr__res_high_po w=1.41 l=8.23
 xrln outn vl vss sky130_fd_pr__res_high_po w=1.41 l=8.23
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* the same integrator around an ideal amplifier, no lead resistor, as the phase reference
+rrsp sp arp 200
+rrsn sn arn 200
+xrrinp arp vrp vss sky130_fd_pr__res_high_po w=1.41 l=8.78
+xrrinn arn vrn vss sky130_fd_pr__res_high_po w=1.41 l=8.78
+xrrdp orn vrp vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+xrrdn orp vrn vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+xcrp0 vrp orn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrp1 vrp orn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrp2 vrp orn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrp3 vrp orn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrp4 vrp orn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrn0 vrn orp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrn1 vrn orp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrn2 vrn orp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrn3 vrn orp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrn4 vrn orp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+erp orp vl vrp vrn 5e5
+ern orn vl vrn vrp 5e5
 
 * noise copy, open loop with the same resistive load, own supply
 vvdd2 vdd2 0 {vdd}
@@ -66,7 +88,7 @@ xrd2n o2n vl vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 .include cells/boclin_opamp.spice
 .include cells/boclin_cmfb.spice
 
-.save vgp vgn oap oan outp outn cmo cmi vvdd#branch vbp#branch vbn#branch vbc#branch o2p o2n
+.save sp sn orp orn vgp vgn oap oan outp outn cmo cmi vdd xop.s1 xop.sf vvdd#branch vbp#branch vbn#branch vbc#branch o2p o2n
 
 .control
 set num_threads=1
@@ -77,14 +99,24 @@ let idd_ma = -i(vvdd)*1000
 let vocm_mv = (v(oap)+v(oan))/2*1000
 echo "idd_ma = $&idd_ma"
 echo "vocm_mv = $&vocm_mv"
+let tail_vsd = v(vdd) - v(xop.s1)
+let ff_tail_vsd = v(vdd) - v(xop.sf)
+echo "tail_vsd = $&tail_vsd"
+echo "ff_tail_vsd = $&ff_tail_vsd"
 
 * closed-loop response, differential drive
 ac dec 10 1e3 1e3
 let again = (v(outp)-v(outn))/(v(vgp)-v(vgn))
 let dc_gain_db = db(again)
-let again_phase = 180/pi*cph(again)
+let gain_real = real(again)
+let gain_sign = gain_real/abs(gain_real)
 echo "dc_gain_db = $&dc_gain_db"
-echo "polarity: gain phase $&again_phase deg"
+echo "gain_sign = $&gain_sign"
+
+* integrator phase against the ideal one at the band edge, lead positive
+ac lin 1 9.4e6 9.4e6
+let int_lead_deg = 180/pi*cph((v(outp)-v(outn))/(v(orp)-v(orn)))
+echo "int_lead_deg = $&int_lead_deg"
 
 * differential loop, voltage injection
 alter vsigp acmag=0
@@ -101,7 +133,7 @@ alter iip acmag=1
 alter iin acmag=-1
 ac dec 40 1e5 1e10
 let ir = i(vbp)-i(vbn)
-let tv = ac2.tv
+let tv = ac3.tv
 let ti = ir/(2-ir)
 let tloop = (tv*ti-1)/(tv+ti+2)
 let tmag = db(tloop)
@@ -133,7 +165,7 @@ alter vbc acmag=0
 alter ibc acmag=1
 ac dec 40 1e4 1e10
 let irc = i(vbc)
-let tvc = ac4.tvc
+let tvc = ac5.tvc
 let tic = irc/(1-irc)
 let tcm = (tvc*tic-1)/(tvc+tic+2)
 let tcmag = db(tcm)
