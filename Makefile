@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl benches test signoff tt blocks plots clean
+.PHONY: all rtl benches test signoff tt blocks plots crossings mismatch layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
@@ -51,8 +51,30 @@ blocks: all
 	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
 	done
 
+# crossings of the ranges outside ci, on the extracted op-amp unless CROSSINGS_NETLIST=schematic
+CROSSINGS_NETLIST ?= extracted
+crossings: all
+	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block \
+	  --out build/crossings/$(CROSSINGS_NETLIST) $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) || status=$$?; \
+	$(PYTHON) doc/crossings_table.py build/crossings/$(CROSSINGS_NETLIST)/spec/values.csv \
+	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" > doc/crossings_$(CROSSINGS_NETLIST).rst || exit 1; \
+	exit $$status
+
+# 200 mismatch samples of the op-amp at both cold corners, where the first stage is nearest to latching
+mismatch: all
+	signoff sim signoff/boclin.toml opamp_block --corner ss_cold,ff_cold --samples 200 --out build/mismatch
+
 plots: $(PACKAGES)
 	$(PYTHON) doc/plot_response.py build/signoff/boclin/spec/filter_ac/tt/response.txt doc/response_tt.png
+
+layout: build/layout/boclin_opamp.gds
+
+build/layout/boclin_opamp.gds: layout/boclin_opamp.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/boclin_opamp.py $@
+
+layout-plot: build/layout/boclin_opamp.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $< doc/boclin_opamp_layout.png
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@ filter_ac: cutoff, ripple and rejection at the code nearest 10 mhz
 .param code=12
 
 * mixer, 200 ohm per side
-vinp sp 0 dc 0.6 ac 0.5
-vinn sn 0 dc 0.6 ac 0.5 180
+vinp sp 0 dc {vcmv} ac 0.5
+vinn sn 0 dc {vcmv} ac 0.5 180
 rmixp sp inp 200
 rmixn sn inn 200
 

@@ -1,7 +1,8 @@
 * supply and references
+.param vcmv=0.6
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
-vvcm vcmsource 0 0.6
+vvcm vcmsource 0 {vcmv}
 rvcm vcmsource vcm 500
 iiref vdd iref 20u
 riref vdd iref 1meg

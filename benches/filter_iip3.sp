@@ -4,7 +4,7 @@ filter_iip3: out-of-band two-tone, 20 and 41 mhz at -10 dbv each
 .param tone=0.4472
 
 * mixer with both tones, 200 ohm per side
-vmixcm mixcm 0 0.6
+vmixcm mixcm 0 {vcmv}
 vtone1p tone1p mixcm dc 0 ac 0.5 sin(0 {tone/2} 20meg)
 vtone2p sp tone1p dc 0 sin(0 {tone/2} 41meg)
 vtone1n tone1n mixcm dc 0 ac 0.5 180 sin(0 {-tone/2} 20meg)

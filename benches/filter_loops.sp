@@ -1,8 +1,8 @@
 filter_loops: phase margin of every op-amp loop and every cmfb loop, tian's injection
 
 * mixer, 200 ohm per side
-vinp sp 0 0.6
-vinn sn 0 0.6
+vinp sp 0 {vcmv}
+vinn sn 0 {vcmv}
 rmixp sp inp 200
 rmixn sn inn 200
 

@@ -4,7 +4,7 @@ filter_noise: input-referred noise, 10 khz to 10 mhz, mixer resistance noiseless
 
 * one differential source, so .noise can refer to it
 vin drive 0 dc 0 ac 1
-vmixcm mixcm 0 0.6
+vmixcm mixcm 0 {vcmv}
 emixp sp mixcm drive 0 0.5
 emixn sn mixcm drive 0 -0.5
 rmixp sp inp 200 noisy=0

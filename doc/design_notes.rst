@@ -42,9 +42,29 @@ Circuits
 
 PMOS threshold against length
    A pfet_01v8 diode of 4 um needs 0.84 V of source-gate voltage at 20 uA at l = 0.15 um, but
-   1.22 V at 0.5 um and 1.56 V at 2 um (tt, 27 C). Every PMOS whose gate sits at vcm (input and
-   feedforward pairs, the CMFB pair) is therefore kept at 0.15 to 0.18 um, where it leaves room
-   for its tail at 1.62 V.
+   1.22 V at 0.5 um and 1.56 V at 2 um (tt, 27 C). The PMOS pairs whose gates sit at vcm were first
+   kept at 0.15 to 0.18 um, and even so their tails ran in triode at ss_cold (next note).
+
+Tails in triode at ss_cold
+   With pfet_01v8 pairs the tails kept a few millivolts at ss_cold with vcm at 0.65 V, and
+   opamp_block drew 2.07 mA there against 2.50 mA at tt. The input, feedforward and CMFB pairs and
+   the CMFB's replica became pfet_01v8_lvt, and the tails now keep 0.35 V there. Three attempts
+   were needed. With both pairs at l = 0.35 um the input pair fell into triode at ff_hot (0.15 V
+   across it, 26 dB of gain), because the lvt pair needs only 0.21 V of source-gate voltage there
+   while the NMOS load diodes sit at 0.68 V. Both pairs at 0.5 um or 0.8 um cut the loop's
+   unity-gain frequency from 540 to 445 and 265 MHz at tt. The fix kept is an input pair of
+   0.5 um, a feedforward pair of 0.35 um, and loads, cross pair and second stage as
+   nfet_01v8_lvt. The lvt loads sit 0.11 V lower, which leaves the pair 0.3 V at ff_hot, and
+   their lower flicker noise took the op-amp from 7.4 to 5.6 nV per root hertz at 1 MHz (the
+   filter's noise from 179 to 167 uVrms at ss_hot).
+
+Output common mode 67 mV high at ff_hot
+   After the move to lvt the feedforward tail at l = 0.15 um ran in weak inversion at ff_hot,
+   where drain-induced barrier lowering doubled its current against the CMFB's diode, whose drain
+   sits 0.5 V higher once the lvt replica drops into triode. A tail of 0.5 um held the ratio
+   but its gate capacitance took the CMFB margin in the filter to 55 degrees at ss_hot. The tail
+   and the diode are 0.25 um long, which gives 70 degrees in the filter and an output common mode
+   of 573 to 584 mV in opamp_block.
 
 Short pfet_01v8 output resistance
    At l = 0.15 um a pfet_01v8 has a gds/Id of 1.3 to 1.6 per volt. The feedforward pair loads
@@ -69,9 +89,11 @@ First-stage flicker noise
    ran at half of its mirrored current.
 
 Latch margin of the first stage
-   A cross-pair to diode width ratio of 1.087 gave 55.1 dB at tt, but left only 13 uS of net
-   load conductance at ss_cold, close to latching. The ratio is 1.081 (52.9 dB at tt, about
-   22 uS at ss_cold).
+   The cross pair's ratio to the diodes sets how much of the diodes' conductance is cancelled.
+   With the lvt loads the ratio of 1.18 left a negative net conductance at four of the five
+   corners, so the first stage would latch. The ratio was lowered, and the net value at each
+   corner is given beside the cross pair in cells/boclin_opamp.spice. ``make mismatch`` checks
+   the sign of the gain over 200 samples at both cold corners.
 
 Output common mode off by up to 52 mV
    The feedforward tail and the CMFB's PMOS diode were both 0.15 um long but at very different
@@ -91,11 +113,11 @@ CMFB margin at ss_cold
 Shorter input pair
    An input pair at l = 0.15 um, for headroom, cost 15 dB of DC gain, because its output
    conductance is 2.5 times higher and upsets the cancellation in the cross-coupled load. The
-   pair stays at 0.18 um and was made wider instead.
+   pair was kept longer and made wider instead.
 
 Longer first-stage loads
    Loads of 2 um cut the noise by 27% but left 44.6 dB of gain at ff_hot and 1.13 dB of ripple.
-   They are 1.5 um long, with the cross pair 10% wider than the diodes.
+   They are 1.5 um long.
 
 Ripple over 1 dB at ff_hot
    With the quieter op-amp the ripple reached 0.87 dB at tt and 1.11 dB at ff_hot, against 0.50 dB

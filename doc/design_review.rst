@@ -71,3 +71,27 @@ worked through a concrete case. The table keeps the result with the test or run 
        complement of the code it finds and then the code itself, and compares the five code
        lines with 12 after reset and with each written code.
      - filter_tran, row code_path at every corner
+   * - 10
+     - The input, feedforward and CMFB pairs were pfet_01v8 with their gates at vcm. At ss_cold
+       with vcm at 0.65 V their tails kept a few millivolts, and opamp_block drew 2.07 mA there
+       against 2.50 mA at tt.
+     - costs margin
+     - pfet_01v8_lvt pairs (input 0.5 um, feedforward and CMFB 0.35 um) and nfet_01v8_lvt loads,
+       cross pair and second stage. The tails keep 0.35 V at that corner.
+     - opamp_block prints tail_vsd and ff_tail_vsd, judged against 0.17 V at every crossing by
+       ``make crossings`` (doc/corners.rst)
+   * - 11
+     - Twenty mismatch samples of opamp_block at ss_cold gave 57.1 to 69.9 dB of in-place gain,
+       one sample near the sign change of the first stage's net load conductance.
+     - costs margin
+     - the cross ratio was re-centred for the lvt loads (1.091), which leaves 38 to 97 uS of net
+       conductance over the corners.
+     - ``make mismatch``, 200 samples at ss_cold and ff_cold with the gain's sign printed, all +1
+       (doc/corners.rst)
+   * - 12
+     - The op-amp cell and the design notes gave different figures for the cross ratio and the
+       net conductance.
+     - none
+     - one statement, beside the cross pair in cells/boclin_opamp.spice, and the design note
+       points there.
+     - reading of both files
