@@ -79,7 +79,8 @@ Schematic
 
 Every crossing meets the cutoff, ripple, rejection and margin limits, and both tails keep at
 least 0.35 V. The lowest in-place gain is 37.6 dB (ff_hot with vcm at 0.55 V), where the input
-pair has the least voltage across it.
+pair has the least voltage across it. The search chose codes from 1 (ff_hot_1v62_high) to 26,
+so the bank keeps range at both ends.
 
 Op-amp at the five corners
 --------------------------

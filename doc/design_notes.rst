@@ -144,14 +144,17 @@ Output drivers
 Open targets
 ------------
 
-These plan targets are not rows and are not met yet. The rows hold without them, and the corner
-work takes them up. The figures are from opamp_block (``make blocks`` and the same bench at the
-other corners) and from the sign-off run.
+These plan targets are not rows and are not met yet. The rows hold without them. The figures are
+from opamp_block on the schematic (``make blocks``, the same bench at the other corners and
+``make crossings``, see doc/corners.rst).
 
-- The op-amp's DC gain in place is 47.3 dB at ff_cold and 47.5 dB at ff_hot, against 50 dB, and
-  52.2 dB at tt against 55 dB.
-- The output common mode of opamp_block is 18 mV low at ss_cold and 14.5 mV off at ss_hot and
-  ff_hot, against 15 mV.
-- The op-amp's input noise at 1 MHz is 7.4 nV per root hertz at tt, against 6.
-- The search chose code 1 at ff_hot, so one step of range is left at the top of the bank there,
-  which the crossings with high passives must check.
+- The op-amp's DC gain in place is 40.9 dB at ff_hot and 37.6 dB at ff_hot with vcm at 0.55 V,
+  against 50 dB, and 50.5 dB at tt against 55 dB. The input pair's output conductance at 85 C
+  sets it, and a longer pair costs unity-gain frequency.
+- The loop's unity-gain frequency in opamp_block is 532 MHz at tt and 396 MHz at ff_hot, against
+  1 GHz. It was 889 MHz at tt with the pfet_01v8 pairs at 0.15 to 0.18 um, and fell as the
+  pairs became longer lvt devices. The margins and the ripple hold.
+- The integrator lags 0.84 to 1.17 degrees at 9.4 MHz at tt and at both cold corners, against the
+  window of 0.3 degrees of lead to 0.7 degrees of lag.
+- The output common mode of opamp_block is 16 to 27 mV below vcm over the corners and
+  crossings, against 15 mV.
