@@ -6,11 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl benches test signoff tt blocks plots crossings mismatch layout layout-plot clean
+.PHONY: all rtl benches test signoff tt blocks schematic plots crossings mismatch layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
-all: rtl benches
+all: rtl benches layout
 
 $(PACKAGES): requirements.txt
 	python3 -m venv $(VENV)
@@ -51,13 +51,20 @@ blocks: all
 	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
 	done
 
+# every row's bench at its corners with the op-amp from its schematic and the kit cells still extracted
+schematic: all
+	signoff sim signoff/boclin.toml $(BENCHES) -D opamp_layout= -D opamp_extracted= --out build/schematic
+
 # crossings of the ranges outside ci, on the extracted op-amp unless CROSSINGS_NETLIST=schematic
 CROSSINGS_NETLIST ?= extracted
+CROSSINGS_extracted = the extracted op-amp and CMFB (parallel fingers merged) with every other block from its schematic
+CROSSINGS_schematic = every block from its schematic
 crossings: all
 	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block \
 	  --out build/crossings/$(CROSSINGS_NETLIST) $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/$(CROSSINGS_NETLIST)/spec/values.csv \
-	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" > doc/crossings_$(CROSSINGS_NETLIST).rst || exit 1; \
+	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" --netlist "$(CROSSINGS_$(CROSSINGS_NETLIST))" \
+	  > doc/crossings_$(CROSSINGS_NETLIST).rst || exit 1; \
 	exit $$status
 
 # 200 mismatch samples of the op-amp at both cold corners, where the first stage is nearest to latching
@@ -67,14 +74,20 @@ mismatch: all
 plots: $(PACKAGES)
 	$(PYTHON) doc/plot_response.py build/signoff/boclin/spec/filter_ac/tt/response.txt doc/response_tt.png
 
-layout: build/layout/boclin_opamp.gds
+layout: build/layout/boclin_opamp.gds build/layout/boclin_opamp_merged.spice
 
-build/layout/boclin_opamp.gds: layout/boclin_opamp.py
+build/layout/boclin_opamp.gds: layout/boclin_opamp.py $(PACKAGES)
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/boclin_opamp.py $@
+	$(PYTHON) layout/boclin_opamp.py $@
+
+# magic's netlist with each row's parallel fingers as one device, which the filter benches simulate
+build/layout/boclin_opamp_merged.spice: build/layout/boclin_opamp.gds layout/merge_fingers.py signoff/boclin_opamp.toml \
+	  cells/boclin_opamp.spice cells/boclin_cmfb.spice
+	signoff extract signoff/boclin_opamp.toml boclin_opamp
+	python3 layout/merge_fingers.py build/extracted/boclin_opamp.spice $@
 
 layout-plot: build/layout/boclin_opamp.gds doc/plot_layout.py
-	$(PYTHON_EXE) doc/plot_layout.py $< doc/boclin_opamp_layout.png
+	$(PYTHON) doc/plot_layout.py $< doc/boclin_opamp_layout.png
 
 clean:
 	rm -rf build

@@ -14,11 +14,11 @@ xmet se ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52
 xmes na sense se se sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=5 ad=2.9 as=4.35 pd=21.16 ps=31.74  ; 1 ua/um, lvt for the tail's headroom at vcm 0.65 v
 xmer nb vcm se se sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=5 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* loads, cross pair doubles the error gain at low impedance
+* loads, a weak cross pair raises the error gain at low impedance
 xmna na na vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; 3 ua/um
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmxa na nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; a third of the diode
-xmxb nb na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxa na nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2 um long so it cancels less of the diodes, at 0.3 um the cmfb margin was 8 degrees lower and the output common mode 10 mV lower
+xmxb nb na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output, sense high lowers the current into the pmos diode and raises cmc_out
 * the diode is a copy of the tail under a copy of the feedforward pair with its gate at vcm, so it sees the

@@ -77,10 +77,16 @@ Schematic
 
 .. include:: crossings_schematic.rst
 
-Every crossing meets the cutoff, ripple, rejection and margin limits, and both tails keep at
-least 0.35 V. The lowest in-place gain is 37.6 dB (ff_hot with vcm at 0.55 V), where the input
-pair has the least voltage across it. The search chose codes from 1 (ff_hot_1v62_high) to 26,
-so the bank keeps range at both ends.
+Extracted core
+--------------
+
+.. include:: crossings_extracted.rst
+
+Every crossing meets the cutoff, ripple, rejection and margin limits on both netlists, and both
+tails keep at least 0.34 V. The least CMFB margin is 62.9 degrees after extraction (ss_cold_1v98,
+code 0), where it was 72.0 degrees on the schematic. The lowest in-place gain is 38.1 dB
+(ff_hot with vcm at 0.55 V), where the input pair has the least voltage across it. The search
+chose codes from 1 (ff_hot_1v62_high) to 26, so the bank keeps range at both ends.
 
 Op-amp at the five corners
 --------------------------
@@ -88,52 +94,65 @@ Op-amp at the five corners
 The integrator's phase at the band edge is read by opamp_block against the same integrator
 around an ideal amplifier, with the bank's lead resistor in place. The plan's window is 0.3
 degrees of lead to 0.7 degrees of lag. The figures are from ``signoff sim signoff/boclin.toml
-opamp_block --corner C`` on the schematic.
+opamp_block --corner C``, on the extracted core and, with ``-D opamp_layout= -D
+opamp_extracted=``, on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Integrator lead (deg)
-     - In-place gain (dB)
-     - Tail at vcm 0.60 V (V)
+     - Integrator lead, extracted (deg)
+     - Integrator lead, schematic (deg)
+     - In-place gain, extracted (dB)
+     - Loop unity gain, extracted (MHz)
+     - First-stage tail at vcm 0.60 V (V)
      - Output common mode (mV)
    * - tt
-     - -0.84
-     - 50.5
+     - -1.12
+     - -0.85
+     - 50.9
+     - 410
      - 0.74
-     - 579
+     - 591
    * - ss_cold
-     - -1.14
-     - 55.4
-     - 0.40
-     - 573
-   * - ss_hot
-     - -0.43
-     - 49.8
-     - 0.58
+     - -1.41
+     - -1.15
+     - 55.9
+     - 502
+     - 0.39
      - 580
+   * - ss_hot
+     - -0.71
+     - -0.43
+     - 50.2
+     - 357
+     - 0.57
+     - 594
    * - ff_cold
+     - -1.44
      - -1.17
-     - 51.0
+     - 51.4
+     - 466
      - 0.92
-     - 578
+     - 589
    * - ff_hot
-     - -0.75
-     - 40.9
-     - 1.11
-     - 584
+     - -1.13
+     - -0.81
+     - 41.3
+     - 312
+     - 1.10
+     - 609
 
-The lag is outside the window at tt and at both cold corners, by up to 0.47 degrees. Lag raises
-the Q of the resonant loops, which is the milder side, and the ripple stays at 0.50 to 0.54 dB
-at the five corners against 0.50 dB for the ideal ladder.
+The lag is outside the window at every corner after extraction, by up to 0.74 degrees. Lag
+raises the Q of the resonant loops, which is the milder side, and the ripple stays at 0.52 to
+0.61 dB at the five corners against 0.50 dB for the ideal ladder.
 
 Mismatch
 --------
 
-``make mismatch`` runs opamp_block with 200 fixed-seed mismatch samples at ss_cold and ff_cold,
-where the first stage's net load conductance is smallest. The gain kept its sign in every
-sample.
+``make mismatch`` runs opamp_block on the extracted core with 200 fixed-seed mismatch samples at
+ss_cold and ff_cold, where the first stage's net load conductance is smallest. The gain kept its
+sign in every sample.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +163,12 @@ sample.
      - Output common mode (mV)
      - CMFB margin (deg)
    * - ss_cold
-     - 51.1 to 62.2
+     - 51.7 to 62.6
      - +1 in all 200
-     - 552 to 594
-     - 66.5 to 95.3
+     - 558 to 602
+     - 73.1 to 88.9
    * - ff_cold
-     - 48.0 to 54.7
+     - 48.4 to 54.9
      - +1 in all 200
-     - 556 to 600
-     - 61.6 to 92.2
+     - 566 to 612
+     - 70.4 to 86.8

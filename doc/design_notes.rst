@@ -48,7 +48,7 @@ PMOS threshold against length
 Tails in triode at ss_cold
    With pfet_01v8 pairs the tails kept a few millivolts at ss_cold with vcm at 0.65 V, and
    opamp_block drew 2.07 mA there against 2.50 mA at tt. The input, feedforward and CMFB pairs and
-   the CMFB's replica became pfet_01v8_lvt, and the tails now keep 0.35 V there. Three attempts
+   the CMFB's replica became pfet_01v8_lvt, and the tails now keep 0.34 V there. Three attempts
    were needed. With both pairs at l = 0.35 um the input pair fell into triode at ff_hot (0.15 V
    across it, 26 dB of gain), because the lvt pair needs only 0.21 V of source-gate voltage there
    while the NMOS load diodes sit at 0.68 V. Both pairs at 0.5 um or 0.8 um cut the loop's
@@ -131,7 +131,31 @@ Register at ff_cold
    At ff_cold the dfrtp_1 flops captured a 1 where their input was 0 on the first write after
    reset, so filter_tran read code 23 for 5. The kit's cell netlists carry no junction areas or
    wire capacitance, and the bare flop races. The kit cells are simulated with the capacitance
-   extracted from their layout (``parasitics = "c"``), and the write is then correct.
+   extracted from their layout (``parasitics = "c"``), and the write is then correct. Without
+   that capacitance the first write after reset also fails at tt (``signoff sim --schematic``
+   drops it from the kit cells too, and code_path read 1 error at tt and at ff_cold), so
+   ``make schematic`` empties only the op-amp's layout and keeps the kit cells extracted. The
+   register's hold timing is left to the logic's flow and its hold row, which are not built yet.
+
+Drawn core
+----------
+
+Run time of the extracted op-amp
+   Magic writes every finger of the drawn op-amp as its own device, 811 of them against 28 in
+   the schematic, and with five op-amps each filter_ac run took 3 minutes against 40 s. The
+   sign-off run was stopped after 13 minutes with the transient benches still to come.
+   layout/merge_fingers.py joins the fingers that share their four nets, model and size into one
+   device with nf and the summed junction areas, the form the schematic uses, and the
+   configurations name its output as the op-amp's extraction. At tt filter_ac gave 10.117 MHz,
+   0.569 dB and 44.01 dB both ways, and the first two loops of filter_loops agreed within
+   0.3 degrees. A whole sign-off run takes about 2 minutes again.
+
+CMFB margin after extraction
+   With the extracted op-amp the worst CMFB loop fell from 70.3 to 61.8 degrees at the five
+   corners, and to 55.9 degrees at ss with 1.98 V at -20 C in the crossings. The error
+   amplifier's cross pair was lengthened from 0.3 to 2 um, which lowers the loop gain. That
+   crossing now has 62.9 degrees after extraction, and the output common mode of opamp_block
+   moved about 10 mV nearer vcm.
 
 Logic netlist
 -------------
@@ -145,16 +169,18 @@ Open targets
 ------------
 
 These plan targets are not rows and are not met yet. The rows hold without them. The figures are
-from opamp_block on the schematic (``make blocks``, the same bench at the other corners and
-``make crossings``, see doc/corners.rst).
+from opamp_block (``make blocks``, the same bench at the other corners and ``make crossings``),
+and doc/corners.rst has them in full.
 
-- The op-amp's DC gain in place is 40.9 dB at ff_hot and 37.6 dB at ff_hot with vcm at 0.55 V,
-  against 50 dB, and 50.5 dB at tt against 55 dB. The input pair's output conductance at 85 C
+- The op-amp's DC gain in place is 41.3 dB at ff_hot and 38.1 dB at ff_hot with vcm at 0.55 V,
+  against 50 dB, and 50.9 dB at tt against 55 dB. The input pair's output conductance at 85 C
   sets it, and a longer pair costs unity-gain frequency.
-- The loop's unity-gain frequency in opamp_block is 532 MHz at tt and 396 MHz at ff_hot, against
-  1 GHz. It was 889 MHz at tt with the pfet_01v8 pairs at 0.15 to 0.18 um, and fell as the
-  pairs became longer lvt devices. The margins and the ripple hold.
-- The integrator lags 0.84 to 1.17 degrees at 9.4 MHz at tt and at both cold corners, against the
-  window of 0.3 degrees of lead to 0.7 degrees of lag.
-- The output common mode of opamp_block is 16 to 27 mV below vcm over the corners and
-  crossings, against 15 mV.
+- The loop's unity-gain frequency in opamp_block is 410 MHz at tt and 312 MHz at ff_hot after
+  extraction (534 and 394 MHz on the schematic), against 1 GHz. It was 889 MHz at tt with the
+  pfet_01v8 pairs at 0.15 to 0.18 um, and fell as the pairs became longer lvt devices. The
+  margins and the ripple hold.
+- The integrator lags 0.71 to 1.44 degrees at 9.4 MHz after extraction, against the window of
+  0.3 degrees of lead to 0.7 degrees of lag.
+- The output common mode of opamp_block lies from 20 mV below to 9 mV above vcm at the five
+  corners, and from 42 mV below to 12 mV above it over the 200 mismatch samples at the cold
+  corners, against 15 mV.

@@ -77,7 +77,7 @@ worked through a concrete case. The table keeps the result with the test or run 
        against 2.50 mA at tt.
      - costs margin
      - pfet_01v8_lvt pairs (input 0.5 um, feedforward and CMFB 0.35 um) and nfet_01v8_lvt loads,
-       cross pair and second stage. The tails keep 0.35 V at that corner.
+       cross pair and second stage. The tails keep 0.34 V at that corner.
      - opamp_block prints tail_vsd and ff_tail_vsd, judged against 0.17 V at every crossing by
        ``make crossings`` (doc/corners.rst)
    * - 11

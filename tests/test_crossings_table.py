@@ -10,9 +10,8 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_each_code_keeps_its_own_worst_margin():
-    values, corners, netlists = crossings_table.read_values([str(CASES / "crossings_values.csv")])
+    values, corners = crossings_table.read_values([str(CASES / "crossings_values.csv")])
     assert corners == ["fs", "sf"]
-    assert netlists == {"schematic"}
     assert values[("opamp_pm", "code=0", "fs")] == 81.5
     assert values[("opamp_pm", "code=31", "fs")] == 77.25
     assert values[("opamp_pm", "code=0", "sf")] == 83.0
@@ -20,7 +19,7 @@ def test_each_code_keeps_its_own_worst_margin():
 
 
 def test_table_rows_follow_the_corners():
-    values, corners, _ = crossings_table.read_values([str(CASES / "crossings_values.csv")])
+    values, corners = crossings_table.read_values([str(CASES / "crossings_values.csv")])
     lines = crossings_table.table(values, corners).splitlines()
     fs = lines.index("   * - fs")
     sf = lines.index("   * - sf")
@@ -31,7 +30,7 @@ def test_table_rows_follow_the_corners():
 def test_a_missing_figure_is_written_as_not_run(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ncutoff,fs,10.0,MHz,schematic\nripple,sf,0.5,dB,schematic\n")
-    values, corners, _ = crossings_table.read_values([str(path)])
+    values, corners = crossings_table.read_values([str(path)])
     text = crossings_table.table(values, corners)
     assert text.count("not run") == 2
 
@@ -56,5 +55,5 @@ def test_empty_table_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sys, "argv", ["crossings_table.py", str(tmp_path / "none.csv"), "--run", "make crossings"])
+    monkeypatch.setattr(sys, "argv", ["crossings_table.py", str(tmp_path / "none.csv"), "--run", "make crossings", "--netlist", "the schematic"])
     assert crossings_table.main() == 1

@@ -23,54 +23,72 @@ temperature (-20 to 85 C).
 Results
 -------
 
-Every figure below comes from the schematic (transistors, kit resistors and capacitors, junction
-areas and estimated wire loads), in the run `signoff run signoff/boclin.toml` that `make test`
-makes, at the code that each bench's search chose (filter_loops runs at codes 0 and 31). The corners are tt (1.80 V, 27 C), ss_cold
-(1.62 V, -20 C, passives low), ss_hot (1.62 V, 85 C, passives high), ff_cold (1.98 V, -20 C,
-low) and ff_hot (1.98 V, 85 C, high). No figure here comes from the model or from an extracted
-layout, since neither exists yet.
+The extracted figures come from the run `signoff run signoff/boclin.toml` that `make test` makes,
+with the drawn op-amp and its CMFB extracted by Magic in all five integrator positions and the
+bias, banks, resistors and kit cells as before. signoff labels such a mixed run "on the
+schematic" in its table. The schematic figures come from `make schematic`, the same benches with
+the op-amp's schematic. Each bench runs at the code that its search chose (filter_loops at codes
+0 and 31). The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, passives low), ss_hot
+(1.62 V, 85 C, passives high), ff_cold (1.98 V, -20 C, low) and ff_hot (1.98 V, 85 C, high). No
+figure here comes from the model, which is not built yet.
 
-| Figure | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| -3 dB cutoff | 9.7 to 10.3 MHz | 10.06 MHz | 10.14 MHz (ff_hot) | filter_ac |
-| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.54 dB | 0.59 dB (ff_hot) | filter_ac |
-| rejection at 20 MHz | 40 dB or more | 44.5 dB | 44.5 dB (tt) | filter_ac |
-| rejection at 40 MHz (stretch) | 70 dB or more | 75.3 dB | 74.8 dB (ss_cold) | filter_ac |
-| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | 10.04 to 10.09 MHz | | filter_ac |
-| ripple, 20 mismatch samples at tt | 1.0 dB or less | 0.56 dB | | filter_ac |
-| output offset, 3 sigma of 20 samples (untrimmed) | none | 16.8 mV | | filter_ac |
-| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | 84.0 degrees | 80.7 degrees (ss_hot) | filter_loops |
-| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | 71.7 degrees | 71.7 degrees (tt) | filter_loops |
-| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 179 uVrms (ss_hot) | filter_noise |
-| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 32.4 dBV | 30.1 dBV (ff_cold) | filter_iip3 |
-| power | 30 mW or less at tt | 23.5 mW | | filter_tran |
-| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | 44.4 dB | | filter_tran |
-| gain at 1 MHz | -0.5 to 0.5 dB | -0.01 dB | -0.26 dB (ff_cold) | filter_tran |
-| output settling after the supply ramp | 5 us or less | 0.013 us | 0.025 us (ff_hot) | filter_tran |
-| code lines wrong after reset or a write | none | 0 | 0 | filter_tran |
+| Figure | Limit | tt, extracted | Corners, extracted | Corners, schematic | Bench |
+|---|---|---|---|---|---|
+| -3 dB cutoff | 9.7 to 10.3 MHz | 10.12 MHz | 10.01 to 10.13 MHz | 9.98 to 10.11 MHz | filter_ac |
+| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.57 dB | 0.61 dB (ff_hot) | 0.55 dB (ff_hot) | filter_ac |
+| rejection at 20 MHz | 40 dB or more | 44.0 dB | 44.0 dB (tt) | 44.0 dB (tt) | filter_ac |
+| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB | 74.1 dB (tt) | 74.2 dB (tt) | filter_ac |
+| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | 9.90 to 10.14 MHz | | 10.05 to 10.12 MHz | filter_ac |
+| ripple, 20 mismatch samples at tt | 1.0 dB or less | 0.59 dB | | 0.55 dB | filter_ac |
+| output offset, 3 sigma of 20 samples (untrimmed) | none | 18.4 mV | | 15.6 mV | filter_ac |
+| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | 77.9 degrees | 75.9 degrees (ss_hot) | 76.2 degrees (ss_hot) | filter_loops |
+| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | 69.3 degrees | 69.3 degrees (tt) | 78.6 degrees (ss_hot) | filter_loops |
+| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 168 uVrms (ff_hot) | 167 uVrms (ff_hot) | filter_noise |
+| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 34.8 dBV | 28.5 dBV (ff_hot) | 28.3 dBV (ff_hot) | filter_iip3 |
+| power | 30 mW or less at tt | 24.8 mW | | 24.8 mW | filter_tran |
+| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | 43.9 dB | | 43.9 dB | filter_tran |
+| gain at 1 MHz | -0.5 to 0.5 dB | -0.02 dB | -0.16 dB (ff_cold) | -0.17 dB (ff_cold) | filter_tran |
+| output settling after the supply ramp | 5 us or less | 0.014 us | 0.024 us (ff_hot) | 0.022 us (ff_hot) | filter_tran |
+| code lines wrong after reset or a write | none | 0 | 0 | 0 | filter_tran |
+| op-amp core area (stretch) | none | 16,999 um2 (74.4 by 228.5 um) | | | lvs |
 
 The search chose code 11 at tt, 26 at ss_cold, 2 at ss_hot, 25 at ff_cold and 1 at ff_hot.
 filter_ac and filter_noise drive the code pins of boclin_filter from buf_2 cells. filter_tran runs
 the whole of boclin from a supply ramp with rst_n held low, then writes the complement of the
 chosen code and the code itself through the register, and checks the five code lines at the banks
 after each step. The outputs follow vcm through the 1 us ramp, so they are within 5 mV of their
-final level 7 to 25 ns after its end.
+final level 7 to 24 ns after its end.
+
+The crossings of the specification's ranges that the five corners leave out, the op-amp's own
+figures at the corners and its 200-sample mismatch runs are in doc/corners.rst, from the schematic
+and the extracted core.
 
 ![filter response at tt](doc/response_tt.png)
 
-The plot is filter_ac's response at tt from the same run, drawn with the ideal ladder of the
+The plot is filter_ac's response at tt from the sign-off run, drawn with the ideal ladder of the
 synthesis by doc/plot_response.py (`make plots`). The ideal ladder's 0.25 dB of passband gain is
 the trim of the input resistors, which centres the 1 MHz gain over the corners.
 
-The model, the logic's own bench and OpenROAD flow, and the drawn core are not built yet, so
-their rows stand in signoff/pending with the planted faults that come with them.
+The model and the logic's own bench and OpenROAD flow are not built yet, so their rows stand in
+signoff/pending with the planted faults that come with them.
+
+![op-amp core layout](doc/boclin_opamp_layout.png)
+
+The drawn core is boclin_opamp with its CMFB, written by layout/boclin_opamp.py from layers of
+the kit (`make layout`, picture by `make layout-plot`). The input and feedforward pairs are each
+four rows of cross-coupled units with dummies at the row ends, and the diode loads, cross pair and
+second stage are interdigitated about the same axis. signoff/boclin_opamp.toml checks it alone
+(KLayout and Magic DRC, LVS, extraction, and the op-amp's loop margin from opamp_block at tt,
+ss_cold and ff_hot). The filter benches simulate Magic's netlist after layout/merge_fingers.py has
+joined each row's parallel fingers into one device, which matches the schematic's form and runs
+as fast.
 
 Blocks
 ------
 
 | Cell | Source | Function |
 |---|---|---|
-| boclin_opamp | cells/boclin_opamp.spice | PMOS input pair with cross-coupled NMOS loads, NMOS second stage, PMOS feedforward pair in the output branch, no Miller capacitor |
+| boclin_opamp | cells/boclin_opamp.spice, layout/boclin_opamp.py | lvt PMOS input pair with cross-coupled lvt NMOS loads, lvt NMOS second stage, lvt PMOS feedforward pair in the output branch, no Miller capacitor |
 | boclin_cmfb | cells/boclin_cmfb.spice | res_high_po sense of the outputs with shunt capacitors, error amplifier against vcm, drives cmc_out |
 | boclin_bias | cells/boclin_bias.spice | NMOS mirror tree, 50 uA to each op-amp from 20 uA of iref |
 | boclin_capbank | cells/boclin_capbank.spice | C0 of 0.70 of nominal plus 31 unit capacitors in binary groups, NMOS switches on the virtual-ground side |
@@ -97,20 +115,25 @@ bench makes the same choice by a bisection on the AC response inside the deck.
 Use
 ---
 
-The project needs ngspice, Yosys with read_slang, the sky130A kit under $PDK_ROOT (default
-/opt/pdk), Python 3 with venv, and `signoff`, the sign-off command installed on the machine, which runs the
-benches at every corner and judges the figures against signoff/boclin.limits.toml. Only a last
+The project needs ngspice, Yosys with read_slang, Magic, netgen, KLayout, the sky130A kit under
+$PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the sign-off command installed on
+the machine, which runs the benches at every corner and judges the figures against
+signoff/boclin.limits.toml. Only a last
 line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
 | Command | Does |
 |---|---|
-| `make tt` | builds the register netlist and the probed filter, and runs every filter bench at the typical corner on the schematic, printing its figures |
+| `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench at the typical corner with the extracted op-amp, printing its figures |
 | `make test` | runs pytest and then `signoff run` on every configuration in signoff/ |
+| `make schematic` | runs every row's bench at its corners with the op-amp's schematic |
+| `make crossings` | runs filter_ac, filter_loops and opamp_block at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
+| `make mismatch` | runs opamp_block with 200 mismatch samples at ss_cold and ff_cold |
 
-Both make a Python environment in build/venv with the packages of requirements.txt on first use.
+Each makes a Python environment in build/venv with the packages of requirements.txt on first
+use, KLayout's Python module among them.
 `.ci/run` installs the system packages, prints the pending list and runs `make test`.
 
 `make blocks` prints the block benches at tt (opamp_block, the op-amp alone as the most heavily
-loaded integrator, bias_dc and capbank_ac), which no row uses yet, so `signoff run` notes them
-as not run. `make plots` redraws doc/response_tt.png from the last `make test`.
+loaded integrator, bias_dc and capbank_ac). Only signoff/boclin_opamp.toml has a row on
+opamp_block, so the run of signoff/boclin.toml notes all three as not run. `make plots` redraws doc/response_tt.png from the last `make test`.
