@@ -118,6 +118,14 @@ def check(units, letter, names):
     assert all(total == devices[name][3] for name in names), (letter, names, total)
 
 
+def quad(first, second):
+    # four rows hold a pattern, its complement twice and the pattern again, so both devices share one centroid.
+    units = ("ABBA" * 40)[:devices[first][3] // 4]
+    rows = [units, complement(units), complement(units), units]
+    check(rows, "A", [first, second])
+    return rows
+
+
 # finger row
 def row(x_center, y0, strips, gate_of, names, kind, tracks, top_gates, reach, dummies=False, exits=None):
     # strips are the source and drain nets from left to right, and gate_of names the gate of each drain.
@@ -284,10 +292,7 @@ f_rows, f_box = block(0, 0, main_half, [
 ], "p")
 
 # feedforward pair, body sf
-# the four rows hold a pattern, its complement twice and the pattern again, so both devices share one centroid.
-ff_units = ("ABBA" * 40)[:devices["xmffp"][3] // 4]
-ff_units = [ff_units, complement(ff_units), complement(ff_units), ff_units]
-check(ff_units, "A", ["xmffp", "xmffn"])
+ff_units = quad("xmffp", "xmffn")
 ff_rows, ff_box = block(0, f_box[3] + gap, main_half, [
     dict(strips=pairs("sf", units, {"A": "outp", "B": "outn"}), gate_of={"outp": "inn", "outn": "inp"},
          names=["xmffp", "xmffn"], tracks=["outp", "sf", "outn"], top_gates={"inn"}, dummies=True)
@@ -310,9 +315,7 @@ nmos_specs += [
 nmos_rows, nmos_box = block(0, ff_box[3] + gap, main_half, nmos_specs, "n")
 
 # input pair, body s1
-input_units = ("ABBA" * 40)[:devices["xm1p"][3] // 4]
-input_units = [input_units, complement(input_units), complement(input_units), input_units]
-check(input_units, "A", ["xm1p", "xm1n"])
+input_units = quad("xm1p", "xm1n")
 input_rows, input_box = block(0, nmos_box[3] + gap, main_half, [
     dict(strips=pairs("s1", units, {"A": "d1p", "B": "d1n"}), gate_of={"d1p": "inp", "d1n": "inn"},
          names=["xm1p", "xm1n"], tracks=["d1p", "s1", "d1n"], top_gates={"inp"}, dummies=True)
