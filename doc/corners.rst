@@ -85,7 +85,7 @@ Extracted core
 Every crossing meets the cutoff, ripple, rejection and margin limits on both netlists, and both
 tails keep at least 0.34 V. The least CMFB margin is 62.9 degrees after extraction (ss_cold_1v98,
 code 0), where it was 72.0 degrees on the schematic. The lowest in-place gain is 38.1 dB
-(ff_hot with vcm at 0.55 V), where the input pair has the least voltage across it. The search
+(ff_hot with vcm at 0.55 V). The search
 chose codes from 1 (ff_hot_1v62_high) to 26, so the bank keeps range at both ends.
 
 Op-amp at the five corners
