@@ -1,14 +1,14 @@
 capbank_ac: bank capacitance and phase lead at 9.4 MHz, int3 sizes
 
 .param code=0
-.param vcm=0.6
+.param vcmv=0.6
 
 * bank at int3 sizes, 13.3 pF nominal
 .include cells/boclin_filter_values.spice
 xbank a b d0 d1 d2 d3 d4 vss boclin_capbank c0w={c3_c0} c0l={c3_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
 vmeas a acm 0
-vacm acm 0 {vcm}
-vdrive b 0 dc {vcm} ac 1
+vacm acm 0 {vcmv}
+vdrive b 0 dc {vcmv} ac 1
 
 * supplies
 vvdd vdd 0 {vdd}

@@ -3,8 +3,8 @@ Corners, crossings and mismatch
 
 The five corners of the sign-off run hold process, supply, temperature and passives together
 in the pairings that bound each figure. The ranges of the specification allow other pairings,
-so the shortest benches (filter_ac, filter_loops at codes 0 and 31, and opamp_block) are also
-run at every crossing below by ``make crossings``, outside CI. Its configuration is
+so each block's shortest bench (filter_ac, filter_loops at codes 0 and 31, opamp_block, bias_dc
+and capbank_ac) is also run at every crossing below by ``make crossings``, outside CI. Its configuration is
 benches/crossings.toml, which holds the specification's limits for these benches and the plan's
 targets for the op-amp alone.
 
@@ -86,7 +86,9 @@ Every crossing meets the cutoff, ripple, rejection and margin limits on both net
 tails keep at least 0.34 V. The least CMFB margin is 62.9 degrees after extraction (ss_cold_1v98,
 code 0), where it was 72.0 degrees on the schematic. The lowest in-place gain is 38.1 dB
 (ff_hot with vcm at 0.55 V). The search
-chose codes from 1 (ff_hot_1v62_high) to 26, so the bank keeps range at both ends.
+chose codes from 1 (ff_hot_1v62_high) to 26, so the bank keeps range at both ends. The bias
+branch stays within 48.6 to 53.0 uA, and the third bank's lead at code 31 is at most 0.45
+degrees, at ss_cold with vcm at 0.65 V, where its switches have the least gate overdrive.
 
 Op-amp at the five corners
 --------------------------

@@ -17,6 +17,10 @@ COLUMNS = [
     ("gain_sign", "", "gain sign"),
     ("int_lead", "", "integrator lead at 9.4 MHz (deg)"),
     ("vocm", "", "output common mode (mV)"),
+    ("bias_current", "", "bias branch (uA)"),
+    ("bank_c0", "", "bank at code 0 (pF)"),
+    ("bank_c31", "", "bank at code 31 (pF)"),
+    ("bank_lead31", "", "bank lead at code 31 (deg)"),
 ]
 
 # rows with one figure for each of the five loops keep their worst

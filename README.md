@@ -127,7 +127,7 @@ failed is listed in signoff/pending.
 | `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench at the typical corner with the extracted op-amp, printing its figures |
 | `make test` | runs pytest and then `signoff run` on every configuration in signoff/ |
 | `make schematic` | runs every row's bench at its corners with the op-amp's schematic |
-| `make crossings` | runs filter_ac, filter_loops and opamp_block at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
+| `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc and capbank_ac at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
 | `make mismatch` | runs opamp_block with 200 mismatch samples at ss_cold and ff_cold |
 
 Each makes a Python environment in build/venv with the packages of requirements.txt on first
