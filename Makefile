@@ -6,11 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl benches test signoff tt blocks schematic plots crossings mismatch layout layout-plot clean
+.PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch model-records model-fault datasheet layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
-all: rtl benches layout
+all: rtl model benches layout
 
 $(PACKAGES): requirements.txt
 	python3 -m venv $(VENV)
@@ -18,6 +18,12 @@ $(PACKAGES): requirements.txt
 	touch $@
 
 rtl: build/rtl/boclin_tune.spice
+
+model: build/model/boclin_opamp.osdi
+
+build/model/boclin_opamp.osdi: model/boclin_opamp.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 benches: build/benches/boclin_filter_probed.spice
 
@@ -71,8 +77,32 @@ crossings: all
 mismatch: all
 	signoff sim signoff/boclin.toml opamp_block --corner ss_cold,ff_cold --samples 200 --out build/mismatch
 
+# the model's long records at the five corners, with its fit and agreement
+model-records: all
+	signoff sim signoff/boclin.toml model_agree model_sweep model_delay model_iip3 --out build/model_records
+
+# the model's fit at tt with the planted feedforward fault, in a patched copy of the sources
+FAULT_TREE = build/model_fault/tree
+model-fault: all
+	rm -rf build/model_fault
+	mkdir -p $(FAULT_TREE)/build
+	cp -rp benches cells layout model rtl signoff synth Makefile requirements.txt $(FAULT_TREE)/
+	for folder in venv benches rtl model; do ln -s $(CURDIR)/build/$$folder $(FAULT_TREE)/build/$$folder; done
+	cd $(FAULT_TREE) && patch -p1 < $(CURDIR)/tests/faults/ff_gates_swapped.patch && $(MAKE) layout
+	# the fault is meant to miss opamp_pm, so a missed row is reported and not an error
+	cd $(FAULT_TREE) && signoff sim signoff/boclin.toml model_agree filter_loops --corner tt \
+	  --out $(CURDIR)/build/model_fault/run || echo "model-fault: rows missed with the fault in place"
+
+# supply rejection and in-band distortion at tt and the extreme corners, and over mismatch at tt
+datasheet: all
+	signoff sim signoff/boclin.toml filter_psrr filter_hd3 --corner tt,ss_cold,ff_hot --out build/datasheet/corners
+	signoff sim signoff/boclin.toml filter_psrr --corner tt --samples 10 --out build/datasheet/samples
+
+# the datasheet's plots and tables from the runs above, make test and make schematic
 plots: $(PACKAGES)
-	$(PYTHON) doc/plot_response.py build/signoff/boclin/spec/filter_ac/tt/response.txt doc/response_tt.png
+	$(PYTHON) doc/plot_datasheet.py --signoff build/signoff/boclin --records build/model_records --out doc
+	$(PYTHON) doc/datasheet_tables.py > build/datasheet_figures.rst
+	mv build/datasheet_figures.rst doc/datasheet_figures.rst
 
 layout: build/layout/boclin_opamp.gds build/layout/boclin_opamp_merged.spice
 

@@ -1,4 +1,4 @@
-"""Tone levels of transient records, for the two-tone and power-up benches."""
+"""Tone levels of transient records, for the two-tone, harmonic and power-up benches."""
 import argparse
 import math
 import sys
@@ -87,6 +87,25 @@ def read_gain_db(path):
         raise RecordError(f"{path}: no gain in dB") from None
 
 
+def hd3(arguments):
+    time, record = read_record(arguments.record, ["vin", "vout"])
+    period = 1 / arguments.tone
+    harmonics = [order * arguments.tone for order in (1, 2, 3)]
+    source = tone_amplitudes(time, record["vin"], arguments.start, period, arguments.periods, harmonics)
+    fundamental, second, third = tone_amplitudes(time, record["vout"], arguments.start, period, arguments.periods,
+                                                 harmonics)
+    if source[0] == 0 or fundamental == 0:
+        raise RecordError("no tone at the fundamental")
+
+    # the ideal source's harmonics after the same interpolation are the floor that the time points leave
+    floor = max(source[1:]) / source[0]
+    ratios = {"hd3_dbc": third / fundamental, "hd2_dbc": second / fundamental}
+    for name, ratio in ratios.items():
+        if ratio <= floor * 10 ** (arguments.margin / 20):
+            raise RecordError(f"{name} is within {arguments.margin:g} dB of the record's floor")
+    return {**{name: db(ratio) for name, ratio in ratios.items()}, "out_peak_v": fundamental}
+
+
 def settling(time, value, begin, end, band, level, offset):
     """Time after begin at which the value last leaves a band around its final level."""
     tail = (time >= end - 0.1 * (end - begin)) & (time <= end)
@@ -132,6 +151,13 @@ def main(argv=None):
     two_tone.add_argument("--start", type=float, default=2e-6)
     two_tone.add_argument("--periods", type=int, default=1)
 
+    harmonic = modes.add_parser("hd3")
+    harmonic.add_argument("record")
+    harmonic.add_argument("--tone", type=float, default=1e6)
+    harmonic.add_argument("--start", type=float, default=2e-6)
+    harmonic.add_argument("--periods", type=int, default=2)
+    harmonic.add_argument("--margin", type=float, default=20.0)
+
     powerup = modes.add_parser("tran")
     powerup.add_argument("record")
     powerup.add_argument("--wanted", type=float, default=1e6)
@@ -146,7 +172,7 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        figures = {"iip3": iip3, "tran": tran}[arguments.mode](arguments)
+        figures = {"iip3": iip3, "hd3": hd3, "tran": tran}[arguments.mode](arguments)
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

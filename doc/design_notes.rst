@@ -165,6 +165,69 @@ Output drivers
    Yosys did not know the kit cells' pin directions. The script reads the Liberty file with
    ``read_liberty -lib`` first.
 
+Model
+-----
+
+In-place gain as the model's gain
+   The first fit took the op-amp's gain in place, the differential output over the differential
+   input with the integrator's network around it, and gave the model stiff outputs. Above 300 MHz
+   that ratio flattens at -3 to -5 dB with its phase near -180 degrees, which is the network's
+   own path from the virtual grounds to the outputs through the integrating capacitors, and no
+   two-pole fit follows it. model_block.inc now also drives a current into the outputs, and the
+   two runs give the op-amp's open-circuit gain and its output impedance apart. The gain is a
+   plain two-pole, one-zero response to 1 GHz (878, 0.93 MHz, 164 MHz and a zero at 101 MHz at
+   ss_cold), and the output is 760 ohm with 1.2 pF a side, so the model's second pole sits at its
+   own output node and moves with the load of each position.
+
+Input capacitance
+   The input pairs load each virtual ground with about 1.9 pF, and their gate-drain capacitance to
+   the opposite output, 19 fF, shows as 8 pF at low frequency by the Miller effect. The model
+   carries both, fitted from the input currents of the same two runs, because 1.9 pF beside the
+   9 pF integrating capacitors moves the loops' feedback factor.
+
+Transfer of the faulted op-amp
+   With the feedforward gates exchanged, the DC transfer folds back beyond 0.4 V of drive and the
+   fit of the swing failed on a transfer that does not rise. The fit now keeps the points outward
+   from zero while the incremental gain stays above a tenth of its value there. The same fault
+   gives a negative gate-drain capacitance, since the pairs then bridge to the output on their own
+   side, and the fit allows that sign.
+
+DC steps in the control section
+   Vectors made after an analysis belong to its plot, so the stepped DC transfer could not index
+   them and its ``wrdata`` refused a plot without a scale. Each step's op now echoes one line of
+   the record.
+
+Logic and flow
+--------------
+
+Icarus versions
+   The machine has Icarus 12 and 13. A reset driver written as ``fork ... join_none`` inside an
+   automatic task stopped Icarus 12 on an internal assertion. It is now a process of its own,
+   started by an event, and both versions give the same figures.
+
+Synthesis period
+   The stock flow takes the first ``-period`` of the SDC as picoseconds for ABC, so synthesis aimed
+   at 20 ps. flow/config.mk sets ``ABC_CLOCK_PERIOD_IN_PS`` to 20000.
+
+Slack of each corner
+   The flow's metrics give one worst slack over both corners, and ``report_worst_slack -corner``
+   is refused (STA-0562). flow/corner_slack.tcl writes ``report_checks -corner`` for each corner
+   after the final report, and flow/run.py reads those.
+
+Slow corner
+   At 1.60 V the kit's cells are slower at -40 C than at 100 C (dfrtp_1 clock to output 0.594
+   against 0.572 ns), so the slow library is ss_n40C_1v60. The fast one is ff_n40C_1v95, the
+   kit's highest supply, 30 mV under the specification's 1.98 V.
+
+Removal at the fast corner
+   After the clock tree the removal check from rst_n read -0.374 ns at the fast corner. Timing
+   repair after the tree, with ``HOLD_SLACK_MARGIN`` at 0.1 ns, added one delay buffer on rst_n.
+
+Flow's run folder
+   The flow's steps write into make's working folder, and FLOW_HOME is writable here. flow/run.py
+   runs the flow's Makefile from the run folder, and drops MAKEFLAGS and MAKELEVEL so that an outer
+   make does not reach it.
+
 Open targets
 ------------
 

@@ -100,6 +100,54 @@ def test_tran_takes_the_later_output(tmp_path, capsys):
         assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1.1, abs=0.01)
 
 
+def harmonic_record(tmp_path, hd2_dbc, hd3_dbc, peak=0.5, step=0.5e-9):
+    time = uneven_time(4.2e-6, step, seed=3)
+    phase = 2 * np.pi * 1e6 * time
+    vin = 0.501 * np.sin(phase)
+    vout = peak * (np.sin(phase) + 10 ** (hd2_dbc / 20) * np.cos(2 * phase + 0.4)
+                   + 10 ** (hd3_dbc / 20) * np.sin(3 * phase + 1.1))
+    return write_record(tmp_path / "wave.txt", time, vin=vin, vout=vout)
+
+
+def run_hd3(record, *extra):
+    return spectrum.main(["hd3", str(record), "--start", "2e-6", "--periods", "2", *extra])
+
+
+def test_hd3_known_answer(tmp_path, capsys):
+    assert run_hd3(harmonic_record(tmp_path, -110.0, -60.0)) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert result["hd2_dbc"] == pytest.approx(-110.0, abs=0.1)
+    assert result["out_peak_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_hd3_keeps_the_orders_apart(tmp_path, capsys):
+    for hd2_dbc, hd3_dbc in ((-60.0, -75.0), (-75.0, -60.0)):
+        assert run_hd3(harmonic_record(tmp_path, hd2_dbc, hd3_dbc, peak=0.25)) == 0
+        result = figures(capsys.readouterr().out)
+        assert result["hd2_dbc"] == pytest.approx(hd2_dbc, abs=0.1)
+        assert result["hd3_dbc"] == pytest.approx(hd3_dbc, abs=0.1)
+        assert result["out_peak_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_hd3_at_the_floor_fails(tmp_path):
+    assert run_hd3(harmonic_record(tmp_path, -110.0, -400.0)) == 1
+
+
+def test_hd3_coarse_record_fails(tmp_path):
+    assert run_hd3(harmonic_record(tmp_path, -110.0, -60.0, step=100e-9)) == 1
+
+
+def test_hd3_missing_or_garbled_record_fails(tmp_path):
+    assert run_hd3(tmp_path / "absent.txt") == 1
+    assert run_hd3(CASES / "garbled_record.txt") == 1
+    assert run_hd3(CASES / "empty_record.txt") == 1
+
+
+def test_hd3_short_record_fails(tmp_path):
+    assert run_hd3(harmonic_record(tmp_path, -110.0, -60.0), "--start", "2.5e-6") == 1
+
+
 def test_missing_record_fails(tmp_path):
     (tmp_path / "gain.txt").write_text("0\n")
     assert run_iip3(tmp_path, tmp_path / "absent.txt") == 1

@@ -23,34 +23,43 @@ temperature (-20 to 85 C).
 Results
 -------
 
+doc/datasheet.rst is the reference manual of the IP, with every row at every corner, the code
+tuning table, group delay, IIP3 against level, supply rejection and distortion, and the model's
+parameters. Its tables are written by doc/datasheet_tables.py from the runs named below.
+
 The extracted figures come from the run `signoff run signoff/boclin.toml` that `make test` makes,
 with the drawn op-amp and its CMFB extracted by Magic in all five integrator positions and the
-bias, banks, resistors and kit cells as before. signoff labels such a mixed run "on the
+bias, banks, resistors and kit cells as schematics. signoff labels such a mixed run "on the
 schematic" in its table. The schematic figures come from `make schematic`, the same benches with
-the op-amp's schematic. Each bench runs at the code that its search chose (filter_loops at codes
-0 and 31). The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, passives low), ss_hot
-(1.62 V, 85 C, passives high), ff_cold (1.98 V, -20 C, low) and ff_hot (1.98 V, 85 C, high). No
-figure here comes from the model, which is not built yet.
+the op-amp's schematic. The model figures come from `make model-records`, the filter with the
+op-amp macromodel (model/boclin_opamp.va) fitted at each corner. Each figure is the worst over
+the five corners, with the corner where it was found. The corners are tt (1.80 V, 27 C), ss_cold
+(1.62 V, -20 C, passives low), ss_hot (1.62 V, 85 C, passives high), ff_cold (1.98 V, -20 C,
+low) and ff_hot (1.98 V, 85 C, high).
 
-| Figure | Limit | tt, extracted | Corners, extracted | Corners, schematic | Bench |
+| Figure | Limit | Model | Schematic | Extracted | Bench |
 |---|---|---|---|---|---|
-| -3 dB cutoff | 9.7 to 10.3 MHz | 10.12 MHz | 10.01 to 10.13 MHz | 9.98 to 10.11 MHz | filter_ac |
-| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.57 dB | 0.61 dB (ff_hot) | 0.55 dB (ff_hot) | filter_ac |
-| rejection at 20 MHz | 40 dB or more | 44.0 dB | 44.0 dB (tt) | 44.0 dB (tt) | filter_ac |
-| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB | 74.1 dB (tt) | 74.2 dB (tt) | filter_ac |
-| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | 9.90 to 10.14 MHz | | 10.05 to 10.12 MHz | filter_ac |
-| ripple, 20 mismatch samples at tt | 1.0 dB or less | 0.59 dB | | 0.55 dB | filter_ac |
-| output offset, 3 sigma of 20 samples (untrimmed) | none | 18.4 mV | | 15.6 mV | filter_ac |
-| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | 77.9 degrees | 75.9 degrees (ss_hot) | 76.2 degrees (ss_hot) | filter_loops |
-| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | 69.3 degrees | 69.3 degrees (tt) | 78.6 degrees (ss_hot) | filter_loops |
-| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 168 uVrms (ff_hot) | 167 uVrms (ff_hot) | filter_noise |
-| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 34.8 dBV | 28.5 dBV (ff_hot) | 28.3 dBV (ff_hot) | filter_iip3 |
-| power | 30 mW or less at tt | 24.8 mW | | 24.8 mW | filter_tran |
-| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | 43.9 dB | | 43.9 dB | filter_tran |
-| gain at 1 MHz | -0.5 to 0.5 dB | -0.02 dB | -0.16 dB (ff_cold) | -0.17 dB (ff_cold) | filter_tran |
-| output settling after the supply ramp | 5 us or less | 0.014 us | 0.024 us (ff_hot) | 0.022 us (ff_hot) | filter_tran |
-| code lines wrong after reset or a write | none | 0 | 0 | 0 | filter_tran |
-| op-amp core area (stretch) | none | 16,999 um2 (74.4 by 228.5 um) | | | lvs |
+| -3 dB cutoff | 9.7 to 10.3 MHz | 10.15 MHz (ff_hot) | 10.11 MHz (ff_hot) | 10.13 MHz (ff_hot) | filter_ac |
+| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.66 dB (ff_hot) | 0.55 dB (ff_hot) | 0.61 dB (ff_hot) | filter_ac |
+| rejection at 20 MHz | 40 dB or more | 44.0 dB (tt) | 44.0 dB (tt) | 44.0 dB (tt) | filter_ac |
+| rejection at 40 MHz (stretch) | 70 dB or more | 74.0 dB (tt) | 74.2 dB (tt) | 74.1 dB (tt) | filter_ac |
+| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.05 to 10.12 MHz | 9.90 to 10.14 MHz | filter_ac |
+| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.55 dB | 0.59 dB | filter_ac |
+| output offset, 3 sigma of 20 samples (untrimmed) | none | | 15.6 mV | 18.4 mV | filter_ac |
+| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | | 76.2 degrees (ss_hot) | 75.9 degrees (ss_hot) | filter_loops |
+| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.6 degrees (ss_hot) | 69.3 degrees (tt) | filter_loops |
+| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ff_hot) | 168 uVrms (ff_hot) | filter_noise |
+| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 27.9 dBV (ff_hot) | 28.3 dBV (ff_hot) | 28.5 dBV (ff_hot) | filter_iip3 |
+| power | 30 mW or less at tt | | 24.8 mW | 24.8 mW | filter_tran |
+| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | | 43.9 dB | 43.9 dB | filter_tran |
+| gain at 1 MHz | -0.5 to 0.5 dB | | -0.17 dB (ff_cold) | -0.16 dB (ff_cold) | filter_tran |
+| output settling after the supply ramp | 5 us or less | | 0.022 us (ff_hot) | 0.024 us (ff_hot) | filter_tran |
+| code lines wrong after reset or a write | none | | 0 | 0 | filter_tran |
+| cutoff with the model against the transistors | 2 % or less | 0.26 % (ff_cold) | | | model_agree |
+| testbench failures, unknown outputs after reset | none | | | 0, 0 | logic_bench |
+| setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | | | 6.96 ns, 0.149 ns | logic_flow |
+| violations after detailed routing | none | | | 0 | logic_flow |
+| op-amp core area (stretch) | none | | | 16,999 um2 (74.4 by 228.5 um) | lvs |
 
 The search chose code 11 at tt, 26 at ss_cold, 2 at ss_hot, 25 at ff_cold and 1 at ff_hot.
 filter_ac and filter_noise drive the code pins of boclin_filter from buf_2 cells. filter_tran runs
@@ -59,18 +68,22 @@ chosen code and the code itself through the register, and checks the five code l
 after each step. The outputs follow vcm through the 1 us ramp, so they are within 5 mV of their
 final level 7 to 24 ns after its end.
 
+model_agree fits the macromodel at each corner from the worst-loaded integrator with the
+extracted op-amp, and runs filter_ac with the model in all five positions at the code that the
+transistors chose. The logic figures are not a netlist's: logic_bench is Icarus on the RTL, and
+logic_flow is the kit's OpenROAD flow (flow/run.py), which routes the register with a 20 ns
+clock, the 50 MHz of the host's register interface, with half of the period given to the host on
+each side of the ports.
+
 The crossings of the specification's ranges that the five corners leave out, the op-amp's own
 figures at the corners and its 200-sample mismatch runs are in doc/corners.rst, from the schematic
 and the extracted core.
 
-![filter response at tt](doc/response_tt.png)
+![filter response at the five corners](doc/response_corners.png)
 
-The plot is filter_ac's response at tt from the sign-off run, drawn with the ideal ladder of the
-synthesis by doc/plot_response.py (`make plots`). The ideal ladder's 0.25 dB of passband gain is
-the trim of the input resistors, which centres the 1 MHz gain over the corners.
-
-The model and the logic's own bench and OpenROAD flow are not built yet, so their rows stand in
-signoff/pending with the planted faults that come with them.
+The plot is filter_ac's response at the five corners from the sign-off run, with the ideal ladder
+of the synthesis (`make plots`). The ideal ladder's 0.25 dB of passband gain is the trim of the
+input resistors, which centres the 1 MHz gain over the corners.
 
 ![op-amp core layout](doc/boclin_opamp_layout.png)
 
@@ -93,7 +106,8 @@ Blocks
 | boclin_bias | cells/boclin_bias.spice | NMOS mirror tree, 50 uA to each op-amp from 20 uA of iref |
 | boclin_capbank | cells/boclin_capbank.spice | C0 of 0.70 of nominal plus 31 unit capacitors in binary groups, NMOS switches on the virtual-ground side |
 | boclin_filter | cells/boclin_filter.spice | five integrators, ten banks, the resistors and the bias, with the code as five pins |
-| boclin_tune | rtl/boclin_tune.sv | code register, reset to 12, written on clk while wr is high |
+| boclin_tune | rtl/boclin_tune.sv, flow/ | code register, reset to 12, written on clk while wr is high, with its Icarus testbenches in benches/ and its OpenROAD flow in flow/ |
+| boclin_opamp model | model/boclin_opamp.va, model/fit.py | Verilog-A macromodel of the op-amp with its CMFB, fitted at each corner by model/agree.py |
 | boclin | cells/boclin.spice | the whole IP, boclin_filter with the kit-cell netlist of boclin_tune |
 
 The resistor and capacitor values come from the ladder synthesis in synth/ladder.py, which writes
