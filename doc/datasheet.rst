@@ -156,9 +156,9 @@ Limitations
 -----------
 
 The HD3 of a 0.5 V peak tone at 1 MHz is near -70 dBc at most corners and -49.5 dBc at ff_hot.
-There the search chose code 1, and the bottom plates of the off capacitors float near ground with
-their switches open, so the switches' leakage at 85 C and the fast corner bends the off units'
-current. The out-of-band IIP3 and every row are met with it.
+There the search chose code 1, so nearly every bank unit is off, its bottom plate held only by an
+open switch. The distortion is thought to come from those off switches at 85 C and the fast corner;
+no run has yet isolated its cause. The out-of-band IIP3 and every row are met with it.
 
 The op-amp misses four of the plan's own targets, which are not rows: its in-place gain is 41 dB
 at ff_hot against 50 dB, its loop's unity gain is 410 MHz at tt against 1 GHz, the integrator lags
