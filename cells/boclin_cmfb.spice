@@ -25,6 +25,6 @@ xmxb nb na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * tail's drain voltage. at the fast corners the lvt copy drops into triode and the pair acts as a plain diode.
 xmnc cmc_out na vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=16 ad=6.38 as=7.177 pd=48.64 ps=54.72  ; 7.3 x the diode, 150 ua at balance
 xmpd rt cmc_out vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  ; 1/12.5 of the feedforward tail, narrower moves the output common mode up and costs margin
-xmpr cmc_out vcm rt rt sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  ; same density and device as both feedforward halves
+xmpr cmc_out vcm rt vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  ; same density, device and well as both feedforward halves
 
 .ends

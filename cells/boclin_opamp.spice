@@ -21,13 +21,14 @@ xmcn d1n d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=46.9 l=1.5 nf=12 ad=6.8005 as
 xm2p outp d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=447 l=1.5 nf=84 ad=64.81 as=66.36 pd=471.4 ps=482.6  ; 1 ma, five times diode and cross, same device as the loads
 xm2n outn d1n vss vss sky130_fd_pr__nfet_01v8_lvt w=447 l=1.5 nf=84 ad=64.81 as=66.36 pd=471.4 ps=482.6
 
-* feedforward pair on its own well, drains are the outputs
+* feedforward pair, drains are the outputs. gates and drains share the common mode, so the pair keeps only
+* its source-gate voltage; its well on vdd raises that by the body effect, above the output swing at ff_hot.
 * the output branch current flows through this pair and the second stage in series, so the
 * feedforward path costs no current, and its left-half-plane zero takes back the phase of the second
 * pole without a miller capacitor.
 xmtf sf cmc_in vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98  ; 2 ma set by the cmfb, 0.25 um because at 0.15 um dibl in weak inversion doubled its ratio to the cmfb diode at ff_hot
-xmffp outp inn sf sf sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58  ; 2 ua/um, lvt at its shortest length for the zero's frequency
-xmffn outn inp sf sf sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+xmffp outp inn sf vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58  ; 2 ua/um, lvt at its shortest length for the zero's frequency, well on vdd for headroom at ff_hot
+xmffn outn inp sf vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 
 * common-mode control
 xcmfb outp outn vcm cmc_out ib vdd vss boclin_cmfb

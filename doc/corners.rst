@@ -82,10 +82,11 @@ Extracted core
 
 .. include:: crossings_extracted.rst
 
-Every crossing meets the cutoff, ripple, rejection and margin limits on both netlists, and both
-tails keep at least 0.34 V. The least CMFB margin is 62.9 degrees after extraction (ss_cold_1v98,
-code 0), where it was 72.0 degrees on the schematic. The lowest in-place gain is 38.1 dB
-(ff_hot with vcm at 0.55 V). The search
+Every crossing meets the cutoff, ripple, rejection and margin limits on both netlists. The
+first-stage tail keeps at least 0.35 V and the feedforward tail 0.30 V (ss_cold with vcm at
+0.65 V), against the plan's 0.17 V. The least CMFB margin is 64.0 degrees after extraction
+(ss_cold_1v98, code 0), where it is 71.7 degrees on the schematic. The lowest in-place gain is
+40.0 dB (ff_hot with vcm at 0.55 V). The search
 chose codes from 1 (ff_hot_1v62_high) to 26, so the bank keeps range at both ends. The bias
 branch stays within 48.6 to 53.0 uA, and the third bank's lead at code 31 is at most 0.45
 degrees, at ss_cold with vcm at 0.65 V, where its switches have the least gate overdrive.
@@ -110,44 +111,44 @@ opamp_extracted=``, on the schematic.
      - First-stage tail at vcm 0.60 V (V)
      - Output common mode (mV)
    * - tt
-     - -1.12
-     - -0.85
-     - 50.9
-     - 410
+     - -1.08
+     - -0.82
+     - 51.0
+     - 472
      - 0.74
-     - 591
+     - 590
    * - ss_cold
-     - -1.41
-     - -1.15
+     - -1.40
+     - -1.14
      - 55.9
-     - 502
+     - 549
      - 0.39
-     - 580
+     - 579
    * - ss_hot
-     - -0.71
-     - -0.43
-     - 50.2
-     - 357
+     - -0.67
+     - -0.40
+     - 50.3
+     - 393
      - 0.57
      - 594
    * - ff_cold
-     - -1.44
-     - -1.17
-     - 51.4
-     - 466
+     - -1.40
+     - -1.14
+     - 51.5
+     - 568
      - 0.92
-     - 589
+     - 588
    * - ff_hot
-     - -1.13
-     - -0.81
-     - 41.3
-     - 312
+     - -0.77
+     - -0.49
+     - 43.1
+     - 394
      - 1.10
-     - 609
+     - 605
 
-The lag is outside the window at every corner after extraction, by up to 0.74 degrees. Lag
-raises the Q of the resonant loops, which is the milder side, and the ripple stays at 0.52 to
-0.61 dB at the five corners against 0.50 dB for the ideal ladder.
+The lag is outside the window at four corners after extraction, by up to 0.70 degrees, and
+inside it at ss_hot. Lag raises the Q of the resonant loops, which is the milder side, and the
+ripple stays at 0.52 to 0.58 dB at the five corners against 0.50 dB for the ideal ladder.
 
 Mismatch
 --------
@@ -168,9 +169,9 @@ sign in every sample.
      - 51.7 to 62.6
      - +1 in all 200
      - 558 to 602
-     - 73.1 to 88.9
+     - 75.3 to 89.7
    * - ff_cold
-     - 48.4 to 54.9
+     - 48.6 to 54.9
      - +1 in all 200
-     - 566 to 612
-     - 70.4 to 86.8
+     - 565 to 611
+     - 72.5 to 87.6

@@ -93,7 +93,7 @@ The five corners are tt (1.80 V, 27 C, passives typical), ss_cold (1.62 V, -20 C
 transistor figure has the drawn op-amp and its CMFB extracted by Magic, or its schematic where
 the column says so, and the bias, banks, resistors and register are schematics or kit cells. The
 op-amp model (model/boclin_opamp.va) is fitted at each corner from the worst-loaded integrator on
-transistors. The filter with the model reaches the transistors' cutoff within 0.26% at every
+transistors. The filter with the model reaches the transistors' cutoff within 0.33% at every
 corner, and it runs the long records that a sign-off run leaves out. The model has no noise, so
 the noise row has no model figure.
 
@@ -102,7 +102,7 @@ the noise row has no model figure.
 Noise, power and area
 ---------------------
 
-The input-referred noise from 10 kHz to 10 MHz is 168 uVrms at 85 C (ff_hot) with the source
+The input-referred noise from 10 kHz to 10 MHz is 167 uVrms at 85 C (ss_hot) with the source
 resistance excluded, from ``.noise`` on the extracted op-amp. The filter draws 24.8 mW at tt, 2.5 mA
 in each op-amp. The drawn op-amp core with its CMFB is 74.4 by 228.5 um.
 
@@ -112,9 +112,9 @@ Crossings and mismatch
 The pairings of supply, temperature, passives and vcm that the five corners leave out are run by
 ``make crossings`` and are in doc/corners.rst with the op-amp's own figures. Every crossing meets
 the cutoff, ripple, rejection and margin limits on the extracted core, and the least CMFB margin is
-62.9 degrees (ss at 1.98 V and -20 C, code 0). Twenty fixed-seed mismatch samples at tt keep the
-cutoff within 9.90 to 10.14 MHz and the ripple under 0.59 dB, with the untrimmed output offset at
-18.4 mV (3 sigma). ``make mismatch`` runs 200 samples of the op-amp at ss_cold and ff_cold, and its
+64.0 degrees (ss at 1.98 V and -20 C, code 0). Twenty fixed-seed mismatch samples at tt keep the
+cutoff within 9.89 to 10.14 MHz and the ripple under 0.58 dB, with the untrimmed output offset at
+18.3 mV (3 sigma). ``make mismatch`` runs 200 samples of the op-amp at ss_cold and ff_cold, and its
 gain kept its sign in all of them.
 
 Against the reference filter
@@ -122,10 +122,10 @@ Against the reference filter
 
 Section IV and Table 1 of the reference filter paper give its measured figures in 0.18 um CMOS at
 1.8 V. Its 8-bit code tunes 4.7 to 14.9 MHz, and its group delay varies by 81 ns, over a band the
-paper does not state. Boclin's 5-bit code tunes 6.7 to 14.2 MHz at tt and 4.9 to 19.5 MHz over the
-corners, from the model. Its group delay varies by 31 to 33 ns up to 0.8 of the cutoff and by 120 to
-144 ns up to the cutoff, where the fifth-order Chebyshev response has its delay peak. The paper's
-out-of-band IIP3 is 19 dBV and its power 20 mW, against 28.5 dBV and 24.8 mW here.
+paper does not state. Boclin's 5-bit code tunes 6.7 to 14.2 MHz at tt and 4.9 to 19.4 MHz over the
+corners, from the model. Its group delay varies by 31 to 32 ns up to 0.8 of the cutoff and by 119 to
+134 ns up to the cutoff, where the fifth-order Chebyshev response has its delay peak. The paper's
+out-of-band IIP3 is 19 dBV and its power 20 mW, against 33.6 dBV and 24.8 mW here.
 
 Plots
 -----
@@ -155,13 +155,12 @@ The drawn op-amp core with its CMFB (layout/boclin_opamp.py, ``make layout-plot`
 Limitations
 -----------
 
-The HD3 of a 0.5 V peak tone at 1 MHz is near -70 dBc at most corners and -49.5 dBc at ff_hot.
-There the search chose code 1, so nearly every bank unit is off, its bottom plate held only by an
-open switch. The distortion is thought to come from those off switches at 85 C and the fast corner;
-no run has yet isolated its cause. The out-of-band IIP3 and every row are met with it.
+The HD3 of a 0.5 V peak tone at 1 MHz is -73.7 dBc at tt, -75.2 dBc at ss_cold and -62.1 dBc at
+ff_hot (``make datasheet``). At ff_hot the feedforward pair has the least headroom: its gates and
+drains share the common mode, and at the output's peak it keeps about 0.2 V across it.
 
-The op-amp misses four of the plan's own targets, which are not rows: its in-place gain is 41 dB
-at ff_hot against 50 dB, its loop's unity gain is 410 MHz at tt against 1 GHz, the integrator lags
-0.71 to 1.44 degrees at 9.4 MHz against a window of 0.3 degrees of lead to 0.7 of lag, and the
-output common mode lies 20 mV below to 9 mV above vcm against 15 mV. doc/design_notes.rst has the
+The op-amp misses four of the plan's own targets, which are not rows: its in-place gain is 43.1 dB
+at ff_hot against 50 dB, its loop's unity gain is 472 MHz at tt against 1 GHz, the integrator lags
+0.67 to 1.40 degrees at 9.4 MHz against a window of 0.3 degrees of lead to 0.7 of lag, and the
+output common mode lies 21 mV below to 5 mV above vcm against 15 mV. doc/design_notes.rst has the
 reasons.

@@ -260,8 +260,8 @@ def tables(arguments):
                      *[number(figure(iip3[corner], f"iip3_dbv_at_minus{level}", f"model_iip3/{corner}")) for corner in CORNERS]])
     out.append(section("IIP3 against level", (
         "Out-of-band IIP3 in dBV for tones at 20 and 41 MHz of the level given each, IM3 at 1 MHz, from the model "
-        "(``make model-records``, bench model_iip3). At 0 dBV the two tones reach 2.8 V peak together, about twice "
-        "the differential swing fitted for the model's op-amp, and the figure there falls off: it marks where the "
+        "(``make model-records``, bench model_iip3). At 0 dBV the two tones reach 2.8 V peak together, past the "
+        "differential swing of 1.2 to 1.8 V fitted for the model's op-amp, and the figure there falls off: it marks where the "
         "filter leaves its weakly nonlinear range rather than an intercept."), table(["Tone level (dBV)", *CORNERS], rows)))
 
     rows = [[label, *[number(figure(agree[corner], name, f"model_agree/{corner}")) for corner in CORNERS]] for name, label in FIT]

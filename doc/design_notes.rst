@@ -137,6 +137,20 @@ Register at ff_cold
    ``make schematic`` empties only the op-amp's layout and keeps the kit cells extracted. The
    register's hold timing is left to the logic's flow and its hold row, which are not built yet.
 
+In-band HD3 of -49.5 dBc at ff_hot
+   filter_hd3 gave -49.5 dBc for a 0.5 V peak output at 1 MHz at ff_hot, against -67 to -75 dBc
+   at the other corners, with the fundamental 0.8% short of its small-signal level. A 10 Mohm
+   pull on the floating plate of each off bit left it unchanged, so the bank was not the cause.
+   The feedforward pair's gates sit at the input common mode and its drains at the output's, both
+   at vcm, so it keeps only its source-gate voltage across it: 0.30 V at ff_hot, where the lvt
+   threshold is 0.11 V, and the output's 0.25 V peak on each side left 0.07 V, into triode. A
+   pfet_01v8 pair would take the tail into triode at ss_cold (Tails in triode at ss_cold). With
+   the wells of the pair and of the CMFB's replica on vdd, the body effect raises that voltage by
+   0.13 V at ff_hot and by 0.06 V at ss_cold, where the feedforward tail keeps 0.35 V. HD3 at
+   ff_hot is -62.1 dBc on the extracted core (``make datasheet``), out-of-band IIP3 there rose from
+   28.5 to 33.6 dBV, and the loop's unity gain at tt from 410 to 472 MHz, as the source node lost
+   the well's capacitance.
+
 Drawn core
 ----------
 
@@ -235,15 +249,15 @@ These plan targets are not rows and are not met yet. The rows hold without them.
 from opamp_block (``make blocks``, the same bench at the other corners and ``make crossings``),
 and doc/corners.rst has them in full.
 
-- The op-amp's DC gain in place is 41.3 dB at ff_hot and 38.1 dB at ff_hot with vcm at 0.55 V,
-  against 50 dB, and 50.9 dB at tt against 55 dB. The input pair's output conductance at 85 C
+- The op-amp's DC gain in place is 43.1 dB at ff_hot and 40.0 dB at ff_hot with vcm at 0.55 V,
+  against 50 dB, and 51.0 dB at tt against 55 dB. The input pair's output conductance at 85 C
   sets it, and a longer pair costs unity-gain frequency.
-- The loop's unity-gain frequency in opamp_block is 410 MHz at tt and 312 MHz at ff_hot after
-  extraction (534 and 394 MHz on the schematic), against 1 GHz. It was 889 MHz at tt with the
+- The loop's unity-gain frequency in opamp_block is 472 MHz at tt and 394 MHz at ff_hot after
+  extraction (625 and 509 MHz on the schematic), against 1 GHz. It was 889 MHz at tt with the
   pfet_01v8 pairs at 0.15 to 0.18 um, and fell as the pairs became longer lvt devices. The
   margins and the ripple hold.
-- The integrator lags 0.71 to 1.44 degrees at 9.4 MHz after extraction, against the window of
+- The integrator lags 0.67 to 1.40 degrees at 9.4 MHz after extraction, against the window of
   0.3 degrees of lead to 0.7 degrees of lag.
-- The output common mode of opamp_block lies from 20 mV below to 9 mV above vcm at the five
-  corners, and from 42 mV below to 12 mV above it over the 200 mismatch samples at the cold
+- The output common mode of opamp_block lies from 21 mV below to 5 mV above vcm at the five
+  corners, and from 42 mV below to 11 mV above it over the 200 mismatch samples at the cold
   corners, against 15 mV.

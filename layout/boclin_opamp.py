@@ -224,7 +224,7 @@ def block_height(specs):
 
 
 # rows in a tap ring
-def block(x_center, y_bottom, half, specs, kind, source_exits=(0, 0)):
+def block(x_center, y_bottom, half, specs, kind, source_exits=(0, 0), body=None):
     ring = 0.41
     left, right = x_center - half - 0.6 - ring, x_center + half + 0.6 + ring
     y = y_bottom
@@ -246,13 +246,14 @@ def block(x_center, y_bottom, half, specs, kind, source_exits=(0, 0)):
     if kind == "p":
         rect("nwell", left - 0.3, y_bottom - 0.3, right + 0.3, y + ring + 0.3)
 
-    # source tracks to the ring
+    # source tracks to the ring, unless the body is another net
     for item in rows:
         bottom, upper = item.tracks[item.source]
         item.track_x[item.source] = (left - source_exits[0], right + source_exits[1])
         rect("m2", left - source_exits[0], bottom, right + source_exits[1], upper)
-        via_stack(left, bottom, left + ring, upper, 1, 2)
-        via_stack(right - ring, bottom, right, upper, 1, 2)
+        if body is None:
+            via_stack(left, bottom, left + ring, upper, 1, 2)
+            via_stack(right - ring, bottom, right, upper, 1, 2)
     return rows, (left, y_bottom, right, y + ring)
 
 
@@ -291,12 +292,14 @@ f_rows, f_box = block(0, 0, main_half, [
          tracks=["vdd", "sf"], top_gates={"cmc_in"}),
 ], "p")
 
-# feedforward pair, body sf
+# feedforward pair, body vdd: one well with the tail, rings joined in metal1
 ff_units = quad("xmffp", "xmffn")
 ff_rows, ff_box = block(0, f_box[3] + gap, main_half, [
     dict(strips=pairs("sf", units, {"A": "outp", "B": "outn"}), gate_of={"outp": "inn", "outn": "inp"},
          names=["xmffp", "xmffn"], tracks=["outp", "sf", "outn"], top_gates={"inn"}, dummies=True)
-    for units in ff_units], "p")
+    for units in ff_units], "p", body="vdd")
+rect("nwell", ff_box[0] - 0.3, f_box[3], ff_box[2] + 0.3, ff_box[1])
+rect("m1", ff_box[0], f_box[3] - 0.41, ff_box[2], ff_box[1] + 0.41)
 
 # second stage and loads
 mirror_units = "ABBAAB" + "BAABBA"
@@ -353,14 +356,17 @@ cmc_in_span = column("cmc_in", -16.8, 1.2, f_rows, extend=(f_rows[1].bars["cmc_i
 right_x = 32.2
 right_half = 5.6
 
-# replica, body rt
+# replica, body vdd like the pair, its ring joined to the tail's in metal1. its rt track lies level
+# with the diode's, whose exit runs onto it.
 replica_units = "r" * (devices["xmpr"][3] // 2)
 check([replica_units], "r", ["xmpr"])
 replica_rows, replica_box = block(right_x, f_box[1], right_half, [
     dict(strips=pairs("rt", replica_units, {"r": "cmc_out"}), gate_of={"cmc_out": "vcm"}, names=["xmpr"],
-         tracks=["cmc_out", "rt"], top_gates={"vcm"})], "p")
+         tracks=["rt", "cmc_out"], top_gates={"vcm"})], "p", body="vdd")
 rt_track = f_rows[0].tracks["rt"]
-via_stack(replica_box[0], rt_track[0], replica_box[0] + 0.41, rt_track[1], 1, 2)
+assert replica_rows[0].tracks["rt"][0] == rt_track[0] and replica_rows[0].track_x["rt"][0] < 26.0
+rect("nwell", f_box[2], replica_box[1] - 0.3, replica_box[0], min(f_box[3], replica_box[3]) + 0.3)
+rect("m1", f_box[2] - 0.41, replica_box[1], replica_box[0] + 0.41, min(f_box[3], replica_box[3]))
 
 # error loads and mirror
 assert devices["xmxa"][3] == 1 and devices["xmxb"][3] == 1 and devices["xmna"][3] == 2 and devices["xmnb"][3] == 2

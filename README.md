@@ -39,23 +39,23 @@ low) and ff_hot (1.98 V, 85 C, high).
 
 | Figure | Limit | Model | Schematic | Extracted | Bench |
 |---|---|---|---|---|---|
-| -3 dB cutoff | 9.7 to 10.3 MHz | 10.15 MHz (ff_hot) | 10.11 MHz (ff_hot) | 10.13 MHz (ff_hot) | filter_ac |
-| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.66 dB (ff_hot) | 0.55 dB (ff_hot) | 0.61 dB (ff_hot) | filter_ac |
-| rejection at 20 MHz | 40 dB or more | 44.0 dB (tt) | 44.0 dB (tt) | 44.0 dB (tt) | filter_ac |
-| rejection at 40 MHz (stretch) | 70 dB or more | 74.0 dB (tt) | 74.2 dB (tt) | 74.1 dB (tt) | filter_ac |
-| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.05 to 10.12 MHz | 9.90 to 10.14 MHz | filter_ac |
-| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.55 dB | 0.59 dB | filter_ac |
-| output offset, 3 sigma of 20 samples (untrimmed) | none | | 15.6 mV | 18.4 mV | filter_ac |
-| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | | 76.2 degrees (ss_hot) | 75.9 degrees (ss_hot) | filter_loops |
-| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.6 degrees (ss_hot) | 69.3 degrees (tt) | filter_loops |
-| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ff_hot) | 168 uVrms (ff_hot) | filter_noise |
-| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 27.9 dBV (ff_hot) | 28.3 dBV (ff_hot) | 28.5 dBV (ff_hot) | filter_iip3 |
+| -3 dB cutoff | 9.7 to 10.3 MHz | 10.18 MHz (ff_hot) | 10.12 MHz (ff_hot) | 10.14 MHz (ff_hot) | filter_ac |
+| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.61 dB (ss_hot) | 0.55 dB (ss_cold) | 0.58 dB (ss_hot) | filter_ac |
+| rejection at 20 MHz | 40 dB or more | 43.9 dB (ff_hot) | 43.9 dB (ff_hot) | 44.0 dB (ff_hot) | filter_ac |
+| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB (ss_cold) | 74.4 dB (ss_cold) | 74.3 dB (ss_cold) | filter_ac |
+| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.05 to 10.11 MHz | 9.89 to 10.14 MHz | filter_ac |
+| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.54 dB | 0.58 dB | filter_ac |
+| output offset, 3 sigma of 20 samples (untrimmed) | none | | 15.6 mV | 18.3 mV | filter_ac |
+| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | | 77.4 degrees (ss_hot) | 77.1 degrees (ss_hot) | filter_loops |
+| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.2 degrees (tt) | 70.0 degrees (tt) | filter_loops |
+| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ss_hot) | 167 uVrms (ss_hot) | filter_noise |
+| out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 31.4 dBV (ff_hot) | 33.9 dBV (ff_hot) | 33.6 dBV (ff_hot) | filter_iip3 |
 | power | 30 mW or less at tt | | 24.8 mW | 24.8 mW | filter_tran |
-| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | | 43.9 dB | 43.9 dB | filter_tran |
+| 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | | 43.9 dB | 44.0 dB | filter_tran |
 | gain at 1 MHz | -0.5 to 0.5 dB | | -0.17 dB (ff_cold) | -0.16 dB (ff_cold) | filter_tran |
 | output settling after the supply ramp | 5 us or less | | 0.022 us (ff_hot) | 0.024 us (ff_hot) | filter_tran |
 | code lines wrong after reset or a write | none | | 0 | 0 | filter_tran |
-| cutoff with the model against the transistors | 2 % or less | 0.26 % (ff_cold) | | | model_agree |
+| cutoff with the model against the transistors | 2 % or less | 0.32 % (ff_hot) | | | model_agree |
 | testbench failures, unknown outputs after reset | none | | | 0, 0 | logic_bench |
 | setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | | | 6.96 ns, 0.149 ns | logic_flow |
 | violations after detailed routing | none | | | 0 | logic_flow |
@@ -143,6 +143,10 @@ failed is listed in signoff/pending.
 | `make schematic` | runs every row's bench at its corners with the op-amp's schematic |
 | `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc and capbank_ac at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
 | `make mismatch` | runs opamp_block with 200 mismatch samples at ss_cold and ff_cold |
+| `make model-records` | runs model_agree and the model's tuning sweep, group delay and IIP3 against level at the five corners |
+| `make model-fault` | fits the model at tt with the planted feedforward fault, in a patched copy of the sources |
+| `make datasheet` | runs filter_psrr and filter_hd3 at tt, ss_cold and ff_hot, and filter_psrr over 10 mismatch samples at tt |
+| `make plots` | redraws the datasheet's plots and writes doc/datasheet_figures.rst from the runs above |
 
 Each makes a Python environment in build/venv with the packages of requirements.txt on first
 use, KLayout's Python module among them.
@@ -150,4 +154,4 @@ use, KLayout's Python module among them.
 
 `make blocks` prints the block benches at tt (opamp_block, the op-amp alone as the most heavily
 loaded integrator, bias_dc and capbank_ac). Only signoff/boclin_opamp.toml has a row on
-opamp_block, so the run of signoff/boclin.toml notes all three as not run. `make plots` redraws doc/response_tt.png from the last `make test`.
+opamp_block, so the run of signoff/boclin.toml notes all three as not run.
