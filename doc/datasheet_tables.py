@@ -2,15 +2,16 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.figures import read_figures as figure_lines  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 EXTREMES = ["tt", "ss_cold", "ff_hot"]
 LEVELS = [25, 20, 15, 10, 5, 0]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LOGIC_ROWS = ["logic_bench", "logic_reset", "logic_setup", "logic_hold", "logic_route"]
 
 # rows with a figure of the filter with the model, from model_agree or model_iip3
@@ -72,15 +73,10 @@ def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{path}: figure line {line.strip()!r} is not a number") from None
-    return figures
+    try:
+        return figure_lines(path.read_text())
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from None
 
 
 def figure(figures, name, path):

@@ -2,19 +2,18 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches.figures import read_figures
 from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = "inp inn outp outn vcm cmc_out cmc_in ib vdd vss"
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "failed!")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class RunError(Exception):
@@ -68,15 +67,10 @@ def run_deck(name, title, body, run, cells, folder=None):
     problems = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURES)]
     if result.returncode != 0 or problems:
         raise RunError(f"{name}: ngspice failed: {(problems or [f'exit {result.returncode}'])[0].strip()}")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{name}: figure line not read: {line.strip()}") from None
-    return figures, log
+    try:
+        return read_figures(log), log
+    except ValueError as error:
+        raise RunError(f"{name}: {error}") from None
 
 
 def needed(figures, name, deck):
