@@ -1,31 +1,16 @@
 """Op-amp macromodel fitted to the transistors at one corner, and the filter with it."""
 import argparse
 import math
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from benches.decks import ROOT, RunError, deck_body, environment, needed, replace_search, run_deck
 from benches.figures import read_figures
 from model import fit
 
-ROOT = Path(__file__).resolve().parents[1]
 PORTS = "inp inn outp outn vcm cmc_out cmc_in ib vdd vss"
-FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "failed!")
-
-
-class RunError(Exception):
-    pass
-
-
-def environment():
-    names = {"directory": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST"}
-    missing = [name for name in names.values() if not os.environ.get(name)]
-    if missing:
-        raise RunError(f"{', '.join(missing)} not set, run through signoff")
-    return {key: Path(os.environ[name]) for key, name in names.items()}
 
 
 def without_opamp(netlist):
@@ -54,31 +39,6 @@ nmodel {PORTS} fitted
 """
 
 
-def run_deck(name, title, body, run, cells, folder=None):
-    """Writes and runs one deck in the run folder or one below it, and returns its figures and log."""
-    folder = folder or run["directory"]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    lines = [title, ".control", f"cd {folder}", ".endc", f".include {run['header']}", cells, body]
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURES)]
-    if result.returncode != 0 or problems:
-        raise RunError(f"{name}: ngspice failed: {(problems or [f'exit {result.returncode}'])[0].strip()}")
-    try:
-        return read_figures(log), log
-    except ValueError as error:
-        raise RunError(f"{name}: {error}") from None
-
-
-def needed(figures, name, deck):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise RunError(f"{deck}: no figure {name}")
-    return figures[name]
-
-
 def block_fit(run):
     """Model parameters from the worst-loaded integrator on transistors."""
     netlist = f".include {run['netlist']}"
@@ -102,10 +62,7 @@ def block_fit(run):
 
 def search_removed(deck, code):
     """filter_ac's body at a fixed code in place of its search."""
-    search = ".include benches/code_search.inc"
-    if deck.count(search) != 1:
-        raise RunError("filter_ac.sp no longer has exactly one code search")
-    return deck.replace(search, f"let search_code = {code}\nalterparam code = {code}\nreset")
+    return replace_search(deck, f"let search_code = {code}\nalterparam code = {code}\nreset")
 
 
 def filter_cutoffs(run, parameters):
@@ -143,10 +100,6 @@ def agree(run):
     (run["directory"] / "parameters.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-
-def deck_body(name):
-    return (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
 
 
 def model_cells(run):
@@ -189,10 +142,13 @@ def iip3(run):
         (folder / "post.log").write_text(post.stdout + post.stderr)
         if post.returncode != 0:
             raise RunError(f"spectrum post at {level} dBV: {post.stderr.strip()}")
-        figures = {match.group(1): match.group(2) for match in map(FIGURE.match, post.stdout.splitlines()) if match}
+        try:
+            figures = read_figures(post.stdout)
+        except ValueError as error:
+            raise RunError(f"spectrum post at {level} dBV: {error}") from None
         if "iip3_dbv" not in figures:
             raise RunError(f"spectrum post at {level} dBV printed no iip3_dbv")
-        print(f"iip3_dbv_at_minus{-level} = {float(figures['iip3_dbv']):.6g}")
+        print(f"iip3_dbv_at_minus{-level} = {figures['iip3_dbv']:.6g}")
 
 
 def main():
