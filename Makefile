@@ -9,6 +9,7 @@ KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 .PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch model-records model-fault datasheet layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
+LOOP_BENCHES = filter_cal filter_pd
 
 all: rtl model benches layout
 
@@ -48,12 +49,12 @@ signoff: all
 	done
 
 tt: all
-	for bench in $(BENCHES); do \
+	for bench in $(BENCHES) $(LOOP_BENCHES); do \
 	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
 	done
 
 blocks: all
-	for bench in opamp_block bias_dc capbank_ac; do \
+	for bench in opamp_block bias_dc capbank_ac rctune_block; do \
 	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
 	done
 
@@ -66,7 +67,7 @@ CROSSINGS_NETLIST ?= extracted
 CROSSINGS_extracted = the extracted op-amp and CMFB (parallel fingers merged) with every other block from its schematic
 CROSSINGS_schematic = every block from its schematic
 crossings: all
-	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac \
+	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac rctune_block \
 	  --out build/crossings/$(CROSSINGS_NETLIST) $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/$(CROSSINGS_NETLIST)/spec/values.csv \
 	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" --netlist "$(CROSSINGS_$(CROSSINGS_NETLIST))" \

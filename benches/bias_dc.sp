@@ -8,7 +8,16 @@ iiref vdd iref 20u
 riref vdd iref 1meg
 
 * op-amp bias diodes at their own level
-xdut iref ib1 ib2 ib3 ib4 ib5 vdd vss boclin_bias
+xdut iref ib1 ib2 ib3 ib4 ib5 cmc1 cmc2 cmc3 cmc4 cmc5 pd vdd vss boclin_bias
+
+* cmfb lines at an op-amp's level, power-down low
+vcmc cmc1 0 1.1
+rcmc2 cmc2 cmc1 1
+rcmc3 cmc3 cmc1 1
+rcmc4 cmc4 cmc1 1
+rcmc5 cmc5 cmc1 1
+vpd pdsource 0 0
+xbufpd pdsource 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 vload1 vdd load1 0
 vload2 vdd load2 0
 vload3 vdd load3 0

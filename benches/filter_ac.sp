@@ -10,7 +10,7 @@ rmixn sn inn 200
 
 .include benches/filter_drive.inc
 
-xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 vdd 0 boclin_filter
+xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0 boclin_filter
 .include cells/boclin_filter.spice
 
 .control

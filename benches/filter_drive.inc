@@ -22,3 +22,7 @@ xbuf1 codesource1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbuf2 codesource2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xbuf3 codesource3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 xbuf4 codesource4 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+
+* power-down held low by the same kind of driver
+vpd pdsource 0 0
+xbufpd pdsource 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2

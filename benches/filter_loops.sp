@@ -9,7 +9,7 @@ rmixn sn inn 200
 * code is set by the run, 0 and 31
 .include benches/filter_drive.inc
 
-xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 vdd 0
+xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0
 + a1p a1n cmo1 cmi1 o1p o1n a2p a2n cmo2 cmi2 o2p o2n a3p a3n cmo3 cmi3 o3p o3n
 + a4p a4n cmo4 cmi4 o4p o4n a5p a5n cmo5 cmi5 boclin_filter_probed
 .include build/benches/boclin_filter_probed.spice

@@ -46,7 +46,22 @@ xbwd2 wdsource2 0 0 vdd vdd wdata2 sky130_fd_sc_hd__buf_2
 xbwd3 wdsource3 0 0 vdd vdd wdata3 sky130_fd_sc_hd__buf_2
 xbwd4 wdsource4 0 0 vdd vdd wdata4 sky130_fd_sc_hd__buf_2
 
-xdut inp inn outp outn vcm iref clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 vdd 0 boclin
+* no calibration request and no power-down; the calibration that the release of rst_n starts
+* waits for clk, whose first edge writes the code and ends it
+vlow lowsource 0 0
+xbcal lowsource 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xbpd lowsource 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+
+xdut inp inn outp outn vcm iref clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 cal pd cal_done
++ code_out0 code_out1 code_out2 code_out3 code_out4 vdd 0 boclin
+
+* host wires
+cout0 code_out0 0 20f
+cout1 code_out1 0 20f
+cout2 code_out2 0 20f
+cout3 code_out3 0 20f
+cout4 code_out4 0 20f
+cdone cal_done 0 20f
 
 * code search only: the register has no operating point, so the search holds the code lines
 * through 1 ohm, and the transient opens these resistors to 1e12 ohm

@@ -1,4 +1,4 @@
-"""Icarus runs of the tuning register's self-checking bench and reset test."""
+"""Icarus runs of the tuning logic's self-checking bench and reset test."""
 import argparse
 import os
 import re

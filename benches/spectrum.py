@@ -139,6 +139,14 @@ def tran(arguments):
     return {"gain_db": wanted, "select_db": wanted - blocker, "settle_us": settle * 1e6}
 
 
+def wake(arguments):
+    time, record = read_record(arguments.record, ["voutp", "voutn"])
+    settle = max(settling(time, record[name], arguments.wake, arguments.quiet_end, arguments.band,
+                          arguments.level, arguments.offset)
+                 for name in ("voutp", "voutn"))
+    return {"wake_us": settle * 1e6}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     modes = parser.add_subparsers(dest="mode", required=True)
@@ -170,9 +178,17 @@ def main(argv=None):
     powerup.add_argument("--level", type=float, required=True)
     powerup.add_argument("--offset", type=float, default=50e-3)
 
+    power_down = modes.add_parser("wake")
+    power_down.add_argument("record")
+    power_down.add_argument("--wake", type=float, required=True)
+    power_down.add_argument("--quiet-end", type=float, required=True)
+    power_down.add_argument("--band", type=float, default=5e-3)
+    power_down.add_argument("--level", type=float, required=True)
+    power_down.add_argument("--offset", type=float, default=50e-3)
+
     arguments = parser.parse_args(argv)
     try:
-        figures = {"iip3": iip3, "hd3": hd3, "tran": tran}[arguments.mode](arguments)
+        figures = {"iip3": iip3, "hd3": hd3, "tran": tran, "wake": wake}[arguments.mode](arguments)
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

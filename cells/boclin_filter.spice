@@ -1,9 +1,9 @@
-.subckt boclin_filter inp inn outp outn vcm iref code0 code1 code2 code3 code4 vdd vss
+.subckt boclin_filter inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd vss
 * sizes from the synthesis
 .include cells/boclin_filter_values.spice
 
 * bias
-xbias iref ib1 ib2 ib3 ib4 ib5 vdd vss boclin_bias
+xbias iref ib1 ib2 ib3 ib4 ib5 cmc1 cmc2 cmc3 cmc4 cmc5 pd vdd vss boclin_bias
 
 * integrators, cmfb wire cmcN closes each common-mode loop
 xint1 vg1p vg1n o1p o1n vcm cmc1 cmc1 ib1 vdd vss boclin_opamp

@@ -3,8 +3,8 @@ Corners, crossings and mismatch
 
 The five corners of the sign-off run hold process, supply, temperature and passives together
 in the pairings that bound each figure. The ranges of the specification allow other pairings,
-so each block's shortest bench (filter_ac, filter_loops at codes 0 and 31, opamp_block, bias_dc
-and capbank_ac) is also run at every crossing below by ``make crossings``, outside CI. Its configuration is
+so each block's shortest bench (filter_ac, filter_loops at codes 0 and 31, opamp_block, bias_dc,
+capbank_ac and rctune_block) is also run at every crossing below by ``make crossings``, outside CI. Its configuration is
 benches/crossings.toml, which holds the specification's limits for these benches and the plan's
 targets for the op-amp alone.
 
@@ -84,12 +84,19 @@ Extracted core
 
 Every crossing meets the cutoff, ripple, rejection and margin limits on both netlists. The
 first-stage tail keeps at least 0.35 V and the feedforward tail 0.30 V (ss_cold with vcm at
-0.65 V), against the plan's 0.17 V. The least CMFB margin is 64.0 degrees after extraction
-(ss_cold_1v98, code 0), where it is 71.7 degrees on the schematic. The lowest in-place gain is
-40.0 dB (ff_hot with vcm at 0.55 V). The search
-chose codes from 1 (ff_hot_1v62_high) to 26, so the bank keeps range at both ends. The bias
-branch stays within 48.6 to 53.0 uA, and the third bank's lead at code 31 is at most 0.45
-degrees, at ss_cold with vcm at 0.65 V, where its switches have the least gate overdrive.
+0.65 V), against the plan's 0.17 V. The least CMFB margin is 63.9 degrees after extraction
+(ss_cold_1v98, code 0), where it is 71.5 degrees on the schematic. The lowest in-place gain is
+39.9 dB (ff_hot with vcm at 0.55 V). The search chose codes from 3 (ff_hot_1v62_high and ff_hot
+at either vcm) to 28 (ss_cold_1v98 and ss_cold at either vcm), so the bank keeps three codes at
+each end. The bias branch stays within 48.6 to 53.0 uA, and the third bank's lead at code 31 is
+at most 0.47 degrees, at ss_cold with vcm at 0.65 V, where its switches have the least gate
+overdrive.
+
+The tuning loop's V-to-I amplifier keeps at least 60.7 degrees of margin (ff_hot_1v62_low), and
+its ramp after the 80-period start-up lies within 0.043% of a settled loop. The floor of the
+loop's threshold lies within one code of the code that the search chose at every crossing, and
+on it at five of the thirteen. The calibration itself on transistors (filter_cal) runs at the
+five corners only, because each run takes about ten minutes.
 
 Op-amp at the five corners
 --------------------------

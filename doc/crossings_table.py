@@ -21,6 +21,9 @@ COLUMNS = [
     ("bank_c0", "", "bank at code 0 (pF)"),
     ("bank_c31", "", "bank at code 31 (pF)"),
     ("bank_lead31", "", "bank lead at code 31 (deg)"),
+    ("threshold_code", "", "loop threshold (code)"),
+    ("rctune_pm", "", "loop amplifier margin (deg)"),
+    ("rctune_startup", "", "loop start-up error (%)"),
 ]
 
 # rows with one figure for each of the five loops keep their worst

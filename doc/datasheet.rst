@@ -7,7 +7,9 @@ built as an active-RC leapfrog of a doubly terminated ladder, after the filter o
 Analog Channel Selection Filter for IEEE 802.11a Wireless LAN" (Hwang and Yoo, 2006), Sections II
 and III. Five fully differential integrators share one two-stage op-amp with current-reusing
 feedforward compensation and a resistive-sense CMFB. Every integrating capacitor is a fixed MIM
-capacitor with a 5-bit binary bank, and one code held in a small register retunes all ten.
+capacitor with a 5-bit binary bank, and one code held in a small register retunes all ten. An
+on-chip RC tuning loop finds that code after reset or on request, and a power-down mode turns
+every analog block off while the register keeps its code.
 
 Function
 --------
@@ -19,14 +21,18 @@ Function
                    ^  |      ^  |      ^  |      ^  |      ^  |
                    +--|------+  +------|--+------+  +------+  |   leapfrog coupling
                       +-----------------------------------------+
-    clk, rst_n, wr, wdata[4:0] ---> boclin_tune ---> code[4:0] ---> ten capacitor banks
+    clk, rst_n, wr, wdata[4:0], cal ---> boclin_tune ---> code[4:0] ---> ten capacitor banks
+                                             |    ^      ---> code_out[4:0], cal_done
+                     trial, reset, sample    v    | decision
+                           boclin_rctune: replica bank charged by Vr / Rr, compared with k Vr
     iref (20 uA) ---> boclin_bias ---> five op-amps, each with its CMFB to vcm
+    pd ---> boclin_bias, op-amps and boclin_rctune off, register kept
 
 The filter's DC gain is 0 dB from the mixer's open-circuit voltage to the ADC input. Code 0 gives
-the highest cutoff and code 31 the lowest. The host measures the cutoff, or the response of a
-test tone, and writes the code whose cutoff lies nearest 10 MHz. Each bench makes the same choice
-by a bisection on the AC response. The register loads code 12 while rst_n is low, which is near
-the typical corner's code of 11.
+the highest cutoff and code 31 the lowest. The register loads code 12 while rst_n is low, and a
+calibration then starts by itself and loads the code whose cutoff lies nearest 10 MHz, within the
+error given under Self-tuning. The host may also write a code of its own. Each bench finds the
+nearest code by a bisection on the AC response, which lands on code 13 at the typical corner.
 
 Ports
 -----
@@ -51,13 +57,25 @@ Ports
      - 20 uA bias current into the pin
    * - clk
      - input
-     - register clock, 50 MHz or less
+     - the radio's 40 MHz reference, which clocks the register, the loop and the host's writes
    * - rst_n
      - input
-     - asynchronous reset, active low, loads code 12
+     - asynchronous reset, active low, loads code 12; a calibration starts on its release
    * - wr, wdata[4:0]
      - input
      - code written on the rising edge of clk while wr is high
+   * - cal
+     - input
+     - a rising edge, taken on clk, starts a calibration
+   * - pd
+     - input
+     - power-down, active high, asynchronous
+   * - cal_done
+     - output
+     - high when the code in use came from a whole calibration or from a write
+   * - code_out[4:0]
+     - output
+     - the code in use
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V, shared by the logic
@@ -78,8 +96,9 @@ Operating conditions
      - 0.55 to 0.65 V
    * - iref
      - 20 uA
-   * - clk period
-     - 20 ns or longer, with the inputs valid from 10 ns after the edge and code read by 10 ns before it
+   * - clk
+     - 40 MHz within 50 ppm, with the inputs valid from 12.5 ns after the edge and the outputs read
+       by 12.5 ns before it
 
 The register's timing is closed in the kit's stock OpenROAD flow at its ss library at 1.60 V and
 -40 C and its ff library at 1.95 V and -40 C, with a 5% derate (flow/). The kit has no fast
@@ -98,6 +117,149 @@ corner, and it runs the long records that a sign-off run leaves out. The model h
 the noise row has no model figure.
 
 .. include:: datasheet_figures.rst
+
+Self-tuning
+-----------
+
+The loop charges a copy of the third bank (Cr, with the bank's own switches and lead) from zero with
+a current I = Vr / Rr for eight periods of clk, and a clocked comparator then asks whether the ramp
+has passed k Vr. Rr is two of the filter's 5 kohm res_high_po segments, and Vr and k Vr come from
+one string of the same segments, 8 and 12 of them, so the decision is Rr Cr < 8 T / 1.5 whatever
+Vr, I and the comparator's reference are. The decision tracks the filter's RC products over
+process, supply and temperature, and a 5-bit SAR finds the code. The replica's fixed part is made
+smaller than the bank's so that the SAR's floor becomes the nearest code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Effect
+   * - rst_n low
+     - code 12, loop off, cal_done low; a calibration starts on the first clk edge after the release
+   * - cal rising
+     - cal_done falls and a calibration starts; one during a calibration starts it again
+   * - wr
+     - the code is written and cal_done rises; a running calibration ends and loads nothing
+   * - cal rising and wr in one cycle
+     - the code is written, cal_done falls and a calibration starts
+   * - pd high
+     - the loop stops at once and loads nothing, the code and cal_done are kept; a calibration that
+       was running or requested runs after pd falls
+   * - end of a calibration
+     - the code loads in one edge, cal_done rises and the loop turns off
+
+A calibration takes 129 periods of clk from its first edge (3.2 us at 40 MHz): 80 periods of
+start-up with the loop on and Cr held in reset, then for each bit one period of reset, eight of
+integration and one in which the comparator resolves. The banks keep the old code until the last
+edge, so the signal path never steps through trial codes. The loop draws 344 to 387 uA while it
+calibrates and leakage only otherwise. A search that ends at code 0 or 31 loads it, and that means
+the die lies outside what the bank covers.
+
+The figures below are from ``signoff run signoff/boclin.toml``. filter_cal runs the loop on
+transistors and kit cells from the release of rst_n through one calibration, and then the filter
+with the extracted op-amp at the code that the loop loaded. rctune_block drives the loop alone and
+finds its threshold, the fractional code at which the decision changes, by timing the window. The
+10 MHz code is the fractional code at which the filter's cutoff is 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 MHz code
+     - Loop threshold
+     - Code loaded
+     - Nearest code
+     - Cutoff (MHz)
+     - Periods to cal_done
+   * - tt
+     - 13.36
+     - 13.51
+     - 13
+     - 13
+     - 10.11
+     - 130
+   * - ss_cold
+     - 28.01
+     - 27.48
+     - 27
+     - 28
+     - 10.19
+     - 130
+   * - ss_hot
+     - 4.05
+     - 4.45
+     - 4
+     - 4
+     - 10.02
+     - 130
+   * - ff_cold
+     - 27.18
+     - 26.73
+     - 26
+     - 27
+     - 10.24
+     - 130
+   * - ff_hot
+     - 3.34
+     - 4.04
+     - 4
+     - 3
+     - 9.79
+     - 130
+
+The loop's threshold should lie half a code above the 10 MHz code. The replica sees the filter's
+resistors and capacitors but not its op-amps and switches, and the 10 MHz code moves against the
+threshold by 2.6% of capacitance from ss_cold to ff_hot, mostly from the op-amps and partly from
+the replica's fixed part, which is a larger share of the bank at the low codes. The threshold at tt is set at 13.5, which balances the worst case over the
+corners, so a die between two codes reaches 2.9% at ss_cold and 2.3% at ff_hot before the
+loop's random error. Over 20 fixed-seed mismatch samples at tt the threshold moves by -0.67 to
++0.70% of RC (0.35% sigma), from the comparator, the amplifier's offset against Vr and the
+replica's own passives.
+
+After a calibration the cutoff follows the resistors' temperature coefficient, -0.039% per kelvin
+at -20 C to -0.065% per kelvin at 85 C in the kit's res_high_po model, whose MIM capacitors have
+no temperature term. At the five corners the loaded code leaves 0.6% (ff_cold) to 2.8% of room
+to the edge of the 3% window, but a die between two codes may have little, so the host should
+request a calibration after the temperature has moved by 5 K. A calibration takes 3.2 us and fits
+between packets.
+
+Power-down
+----------
+
+With pd high the bias block shunts iref to vss and pulls every op-amp's bias and CMFB line to
+vdd, which turns off the mirrors, the op-amps' tails and their CMFB, and the loop is off. The
+outputs are not driven and settle near the mixer's common mode through the filter's resistors.
+The register keeps its code and cal_done. iref is sunk to vss, so the reference that feeds it
+may stay on or sleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - supply current with pd high, clock stopped (uA)
+     - 2.51
+     - 2.16
+     - 2.21
+     - 2.81
+     - 3.39
+   * - outputs within 5 mV of their level after pd falls (us)
+     - 0.051
+     - 0.058
+     - 0.058
+     - 0.063
+     - 0.072
+
+The figures are filter_pd's, from ``signoff run signoff/boclin.toml``: boclin runs, a code is
+written, a calibration starts and pd rises during its start-up with the clock stopped 50 ns later.
+The current is the mean into the IP's vdd from 1.1 to 1.5 us after pd rose, when it is still
+falling as the floating nodes settle; the reference's own current is not in it. After pd falls
+the code is unchanged, cal_done is low and the loop runs the interrupted calibration again, at
+every corner.
 
 Noise, power and area
 ---------------------
@@ -122,9 +284,9 @@ Against the reference filter
 
 Section IV and Table 1 of the reference filter paper give its measured figures in 0.18 um CMOS at
 1.8 V. Its 8-bit code tunes 4.7 to 14.9 MHz, and its group delay varies by 81 ns, over a band the
-paper does not state. Boclin's 5-bit code tunes 6.7 to 14.2 MHz at tt and 4.9 to 19.4 MHz over the
+paper does not state. Boclin's 5-bit code tunes 6.9 to 15.3 MHz at tt and 5.1 to 20.9 MHz over the
 corners, from the model. Its group delay varies by 31 to 32 ns up to 0.8 of the cutoff and by 119 to
-134 ns up to the cutoff, where the fifth-order Chebyshev response has its delay peak. The paper's
+133 ns up to the cutoff, where the fifth-order Chebyshev response has its delay peak. The paper's
 out-of-band IIP3 is 19 dBV and its power 20 mW, against 33.6 dBV and 24.8 mW here.
 
 Plots
@@ -158,6 +320,11 @@ Limitations
 The HD3 of a 0.5 V peak tone at 1 MHz is -73.7 dBc at tt, -75.2 dBc at ss_cold and -62.1 dBc at
 ff_hot (``make datasheet``). At ff_hot the feedforward pair has the least headroom: its gates and
 drains share the common mode, and at the output's peak it keeps about 0.2 V across it.
+
+At a die that lies on a code boundary the self-tuned cutoff can reach 2.9% from 10 MHz at the
+cold corners before the loop's random error, and the mismatch of the loop adds up to 1% of RC at
+3 sigma, so such a die can fall outside the 3% window. The op-amps' spread of the cutoff sets most
+of this, and it would shrink with the in-place gain and integrator-phase targets below.
 
 The op-amp misses four of the plan's own targets, which are not rows: its in-place gain is 43.1 dB
 at ff_hot against 50 dB, its loop's unity gain is 472 MHz at tt against 1 GHz, the integrator lags

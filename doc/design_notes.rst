@@ -32,7 +32,7 @@ Noise measures
    which is the figure the specification asks for.
 
 A write that changes nothing
-   At tt the search picks code 12, which is the reset code, so a write of the chosen code alone
+   At tt the search picked code 12 with the first bank, the reset code, so a write of the chosen code alone
    would not show whether the write reached the banks. filter_tran first writes the complement of
    the chosen code (31 minus it), so every code line toggles, and then the chosen code, and it
    checks all three states.
@@ -151,6 +151,12 @@ In-band HD3 of -49.5 dBc at ff_hot
    28.5 to 33.6 dBV, and the loop's unity gain at tt from 410 to 472 MHz, as the source node lost
    the well's capacitance.
 
+Bank range for the tuning loop
+   The corners and crossings chose codes 1 (ff_hot) to 26 (ss_cold), so the hot corners had one
+   code left below them, too little for the loop's own error or a die beyond the corners. C0 is
+   two units lower (0.650 of nominal, with the unit unchanged), which moves every code up by two.
+   tt lands at 13 and the corners at 3 to 28.
+
 Drawn core
 ----------
 
@@ -211,6 +217,63 @@ DC steps in the control section
    them and its ``wrdata`` refused a plot without a scale. Each step's op now echoes one line of
    the record.
 
+Records of the model against level
+   After the figure parser was shared, model/agree.py still read the spectrum post's lines of the
+   IIP3 record with a pattern that was no longer defined, so ``make model-records`` would have
+   stopped at its first level. It reads them with the shared parser.
+
+Tuning loop
+-----------
+
+Mirror into the replica bank
+   The first V-to-I held Vr across Rr with an amplifier and copied the current into the bank
+   through a PMOS mirror matched to 0.1%. A pfet_01v8 of that size needs 1.65 V of source-gate
+   voltage at 40 uA, more than the supply at ss_cold, and an lvt mirror needs an lvt input pair
+   at 0.4 V on the 10 and 40 kohm nodes, whose poles with the mirror's 20 pF gave 20 to 25
+   degrees of margin and a ringing start-up. Rr now sits in the source of the small PMOS that
+   feeds the bank, and a two-stage amplifier with Miller compensation and a nulling resistor holds
+   that source at vdd - Vr, so the bank takes Vr / Rr with no mirror (61 to 70 degrees).
+
+Kick of the latch on k Vr
+   A strong-arm latch with large inputs, fed through the followers, pulled k Vr (60 kohm of source)
+   down by 0.4 V at each latch, so every decision was 1. A cascoded preamplifier now sits in front
+   of a small strong-arm.
+
+Drift of k Vr
+   Above about 1 MHz k Vr moves with its follower's source, because the follower's well is on its
+   source, and the preamplifier's steering raised it by 7 mV (1.2%). 4 pF of MIM on k Vr holds it
+   within 0.1% and still settles in 250 ns.
+
+Follower lag
+   Followers in strong inversion at 40 uA lagged the ramp by 3 ns, and with their wells on vdd
+   they loaded the ramp with 17% of their gate capacitance. They are wide devices in weak inversion
+   at 80 uA on their own wells, and the lag is within 0.1% of RC.
+
+Latch offset at ff_cold
+   The latch outputs drove NAND gates whose Miller load depended on the last decision, and a fast
+   clock and a wide tail pumped internal nodes 0.7 V above vdd, which offset the decision by up to
+   70 mV at ff_cold. Inverters now buffer both outputs into a NOR set-reset latch, with a 2/0.5
+   tail, and the offset is within 3 mV at every corner.
+
+Supply reference of the bench's decision level
+   rctune_block took vdd from ``@vvdd[dc]`` before any analysis, which reads 0, so a decision of
+   10 uV counted as 1 and broke the search at ss_cold. The level now comes from an operating point.
+
+Truncation tolerance in the calibration bench
+   At the default ``trtol`` the steps across the clock edges of the whole loop reached 0.5 ns. At
+   ff_cold the start-up count jumped back to 79 once, so no code was loaded within the run, and
+   at ss_hot the latch set the wrong way with the ramp 14 mV above k Vr, so the search returned 3
+   for 4. Both were right with 0.1 ns steps. The calibration and power-down benches set
+   ``trtol=1``, which gives the right decisions and count at every corner for about 1.8 times the
+   run time. rctune_block drives the loop from PWL sources, whose corners place steps at every
+   edge.
+
+Power-down current
+   With only the bias lines pulled to vdd, the CMFB line of each op-amp climbed through
+   subthreshold current for tens of microseconds after pd rose, and the feedforward tails under
+   it drew 6.4 uA one microsecond after pd and 0.24 uA after 30 us. The bias block now pulls the
+   five CMFB lines to vdd too, which gives 0.5 uA one microsecond after pd.
+
 Logic and flow
 --------------
 
@@ -241,6 +304,20 @@ Flow's run folder
    The flow's steps write into make's working folder, and FLOW_HOME is writable here. flow/run.py
    runs the flow's Makefile from the run folder, and drops MAKEFLAGS and MAKELEVEL so that an outer
    make does not reach it.
+
+Die of the tuning logic
+   With the SAR and sequencer the flow stopped at 107.5% utilisation in the 60 by 60 um die
+   (GPL-0301). The logic with its 23 flops, 19 output drivers and repair buffers needs about
+   1600 um2, and the die is 80 by 80 um with the core from 10 to 70 um, at 50%.
+
+Power-domain cells in synthesis
+   ABC mapped plain gates onto the kit's lpflow isolation cells, which belong to power domains and
+   would have put two unusual cells into the transistor netlist. rtl/synth.tcl excludes lpflow and
+   probe cells, as the kit's own flow configuration does.
+
+Icarus 13
+   Icarus 13 refused a bench process that used a variable before its declaration, which Icarus 12
+   compiled. Declarations come first, and both versions give the same figures.
 
 Open targets
 ------------

@@ -33,7 +33,8 @@ worked through a concrete case. The table keeps the result with the test or run 
    * - 4
      - With C(0) at 0.68 of nominal the bank leaves 1.4 to 2.5% of range at the cold corners.
      - costs margin
-     - C(0) = 0.70 of nominal and C(31) / C(0) = 2.1 (0.70 to 1.47), typical at code 12.
+     - C(0) = 0.70 of nominal and C(31) / C(0) = 2.1 (0.70 to 1.47), typical at code 12. The
+       tuning loop's release moved C(0) two units lower (0.650), with tt at code 13.
      - filter_ac (cutoff at every corner, with the chosen code printed)
    * - 5
      - vcm at 0.65 V on ss_cold leaves the PMOS tails 0.17 V and cuts the switch overdrive to 0.21 V.
@@ -95,3 +96,46 @@ worked through a concrete case. The table keeps the result with the test or run 
      - one statement, beside the cross pair in cells/boclin_opamp.spice, and the design note
        points there.
      - reading of both files
+   * - 13
+     - The SAR keeps a bit when the ramp passes k Vr, so it returns the floor of the exact code. A
+       replica half a unit larger would return one code below the nearest, 10.4 MHz at tt and 10.5
+       to 10.8 MHz at the hot corners.
+     - blocks a row
+     - The replica's fixed part is set so that the decision changes half a code above the code
+       whose cutoff is 10 MHz at tt (REPLICA_CODE in synth/ladder.py), less the ramp node's own
+       capacitance.
+     - rctune_block (threshold_code at the five corners, cal_threshold_tt) and filter_cal
+       (cal_cutoff, cal_code)
+   * - 14
+     - The replica sees the same RC at ss_hot and ff_hot, but at one code the filter's cutoff
+       differs by 2.1 to 2.6% between them, from the op-amps and switches, against 0.5% in the old
+       budget, which also lacked the V-to-I amplifier's offset and the drift after a calibration.
+     - blocks a row at a die on a code boundary
+     - The budget states the measured spread (3.55% worst case) and the levers that would close it.
+       The loop's target is centred on the corners, the five corners are the test and the
+       crossings are run outside CI. The datasheet gives the drift and when to recalibrate.
+     - filter_cal (cal_cutoff at the five corners, exact_code against the replica's
+       threshold_code for the op-amps' spread)
+   * - 15
+     - A ramp one period after the loop is enabled starts with the V-to-I mirror unsettled, the
+       MSB drops and ss_cold loads 15 or less.
+     - blocks a row
+     - A counted start-up of 80 periods with Cr held in reset after every enable, 129 periods from
+       start to load.
+     - rctune_block (startup_error_pct at every corner), filter_cal (cal_code and cal_cycles)
+   * - 16
+     - pd during a search, or a release of rst_n with pd high, let the search run with the loop off
+       and load a false code.
+     - blocks a row
+     - Only a search that ran whole may load. pd clears the sequencer at once and keeps the
+       request, which runs from the start-up count after pd falls, and the loop holds decision
+       low while it is off.
+     - logic_bench (pd, write, reset and cal in every phase of a search) and filter_pd
+       (code_changed and cal_done_errors on transistors)
+   * - 17
+     - The transistor-level calibration at five corners and twenty samples, rerun by the
+       comparator fault, would take CI past 30 minutes.
+     - costs CI time
+     - filter_cal runs at the five corners with the filter out of the transient, and the samples
+       and the comparator fault run on rctune_block.
+     - the time of each CI run

@@ -8,8 +8,8 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/boclin_tune.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# abc would take the sdc's 20 ns period as 20 ps
-export ABC_CLOCK_PERIOD_IN_PS = 20000
+# abc would take the sdc's 25 ns period as 25 ps
+export ABC_CLOCK_PERIOD_IN_PS = 25000
 
 # the kit's ss library at 1.60 V, nearest below 1.62 V, and its fastest ff library, at 1.95 V, as none is higher
 # at 1.60 V the cells are slower at -40 C than at 100 C, so the slow corner is cold too
@@ -19,8 +19,8 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 10 10 70 70
 
 # timing repair once the tree is built, so that port budgets count from its mean arrival
 export SKIP_CTS_REPAIR_TIMING = 1

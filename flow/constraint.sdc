@@ -1,6 +1,6 @@
 current_design boclin_tune
 
-create_clock -name clk -period 20 [get_ports clk]
+create_clock -name clk -period 25 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -14,19 +14,36 @@ set_load 0.34 [get_ports {code[2]}]
 set_load 0.61 [get_ports {code[3]}]
 set_load 1.16 [get_ports {code[4]}]
 
+# switches of one copy of bank 3 in the loop's replica, 2.2 um of nfet_01v8 per unit weight at 1.5 fF per um, and 20 fF of line
+set_load 0.023 [get_ports {trial[0]}]
+set_load 0.027 [get_ports {trial[1]}]
+set_load 0.033 [get_ports {trial[2]}]
+set_load 0.046 [get_ports {trial[3]}]
+set_load 0.073 [get_ports {trial[4]}]
+
+# the replica's reset switch, the comparator's clock and the loop's power-down
+set_load 0.05 [get_ports ramp_reset]
+set_load 0.05 [get_ports sample]
+set_load 0.05 [get_ports loop_pd]
+
+# host wires
+set_load 0.02 [get_ports {code_out[*]}]
+set_load 0.02 [get_ports cal_done]
+
 # on-chip variation
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# host register interface, half of the period on each side of the ports
+# host register interface and loop, half of the period on each side of the ports
 # the host may change its lines right at its edge, so the minimum is zero
-# rst_n is released by the host's clocked logic, so it takes the same budget and recovery and removal are timed from it
+# rst_n and pd are released by the host's clocked logic, so they take the same budget and recovery and removal are timed
+# from them; decision comes from the loop's latch, clocked by sample, and takes the same budget
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set inputs [all_inputs -no_clocks]
-set_input_delay {*}$outside -max 10.0 $inputs
+set_input_delay {*}$outside -max 12.5 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
-set_output_delay {*}$outside -max 10.0 [all_outputs]
+set_output_delay {*}$outside -max 12.5 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -20,10 +20,11 @@ R_MIXER = 200.0
 # the op-amps' finite gain took it to -0.09 dB (ss_hot) and -0.50 dB (ff_cold)
 GAIN_TRIM_DB = 0.25
 
-C0_SHARE = 0.70
 UNITS = 31
 C0_PLATES = 6
-CU_SHARE = 1.1 * C0_SHARE / UNITS
+CU_SHARE = 1.1 * 0.70 / UNITS
+# two units under 0.70 of nominal moves the corners' codes from 1 to 26 onto 3 to 28
+C0_SHARE = 0.70 - 2 * CU_SHARE
 SWITCH_UM_PER_PF = 20.0
 
 K_BOLTZMANN = 1.380649e-23
@@ -48,6 +49,22 @@ POLY_DW = 0.056
 # cap_mim_m3_1 at nominal, c0 split because one plate is 30 um at most
 MIM_AREA = 2.0e-15
 MIM_DW = 0.15
+
+# replica of the tuning loop, a copy of bank 3 charged by vr / rr for WINDOW and compared with k vr,
+# so the decision changes where rr * c = WINDOW / k, at REPLICA_CODE of the filter's codes at tt.
+# the sar returns the floor, so the threshold belongs half a code above the filter's 10 mhz code.
+# the op-amps and the replica move the two apart by 2.6% of c from ss_cold to ff_hot, and 13.5 (the
+# 10 mhz code is 13.36 at tt) balances the worst error of a die lying between two codes, half a
+# code being 0.9% of cutoff at the cold corners and 1.6% at the hot ones.
+# REPLICA_PARASITIC is what rctune_block measured at tt beyond this formula: the mim plates' edges,
+# about 0.33 pf, and the loop's own 0.17 pf (ramp node, charge at the reset's release, the
+# comparator's lag)
+WINDOW = 8 * 25e-9
+THRESHOLD_RATIO = 12 / 8
+REPLICA_BANK = 3
+REPLICA_SEGMENTS = 2
+REPLICA_CODE = 13.5
+REPLICA_PARASITIC = 0.493e-12
 
 GRID = 0.005
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -166,6 +183,10 @@ class Design:
         self.c0 = C0_SHARE * self.c_scaled
         self.cu = CU_SHARE * self.c_scaled
         self.resistors = self.branches()
+        self.segment = resistor_length(R_LEVEL)
+        self.rr = REPLICA_SEGMENTS * resistor(self.segment)
+        bank = REPLICA_BANK - 1
+        self.cr0 = WINDOW / THRESHOLD_RATIO / self.rr - REPLICA_CODE * self.cu[bank] - REPLICA_PARASITIC
 
     def branches(self):
         """(name, into, from, sign, ohm); from None is the mixer input."""
@@ -240,6 +261,8 @@ class Design:
             lines.append(f".param c{k + 1}_c0 = {c0:.3f} c{k + 1}_cu = {cu:.3f} "
                          f"c{k + 1}_swu = {swu:.2f}  $ c {self.c_scaled[k] * 1e12:.3f} pF")
             lines.append(f".param c{k + 1}_rz_l = {lead_length(rz):.3f}  $ lead {rz:.1f} ohm")
+        lines.append(f".param seg_l = {self.segment:.3f}  $ {resistor(self.segment):.1f} ohm, rr {self.rr:.1f} ohm")
+        lines.append(f".param cr_c0 = {mim_side(self.cr0 / C0_PLATES):.3f}  $ replica fixed part {self.cr0 * 1e12:.3f} pF")
         return "\n".join(lines) + "\n"
 
 
@@ -258,6 +281,7 @@ def main():
     print(f"ripple {d.ripple_db():.3f} dB, rejection {d.rejection_db(20e6):.2f} dB at 20 MHz, "
           f"{d.rejection_db(40e6):.2f} dB at 40 MHz")
     print(f"resistor noise {d.noise_uvrms():.1f} uVrms")
+    print(f"replica rr {d.rr:.1f} ohm, fixed part {d.cr0 * 1e12:.3f} pF, threshold rr c {WINDOW / THRESHOLD_RATIO * 1e9:.2f} ns")
     if args.write:
         VALUES.write_text(d.values())
         print("wrote", VALUES.relative_to(ROOT))

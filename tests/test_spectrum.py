@@ -100,6 +100,38 @@ def test_tran_takes_the_later_output(tmp_path, capsys):
         assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1.1, abs=0.01)
 
 
+def wake_record(tmp_path, wake_p, wake_n):
+    time = uneven_time(6e-6, 0.5e-9, seed=4)
+
+    def output(wake, sign):
+        # outputs float in power-down and fall back to 0.6 V after pd falls at 2 us
+        return 0.6 + sign * 0.4 * (time < 2e-6 + wake)
+
+    return write_record(tmp_path / "wave.txt", time, voutp=output(wake_p, 1), voutn=output(wake_n, -1))
+
+
+def run_wake(record, level=0.6):
+    return spectrum.main(["wake", str(record), "--wake", "2e-6", "--quiet-end", "5e-6", "--level", str(level)])
+
+
+def test_wake_known_answer(tmp_path, capsys):
+    assert run_wake(wake_record(tmp_path, 0.4e-6, 0.4e-6)) == 0
+    assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_wake_takes_the_later_output(tmp_path, capsys):
+    for wake_p, wake_n in ((0.2e-6, 1.3e-6), (1.3e-6, 0.2e-6)):
+        assert run_wake(wake_record(tmp_path, wake_p, wake_n)) == 0
+        assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_wake_unsettled_or_missing_fails(tmp_path):
+    assert run_wake(wake_record(tmp_path, 0.4e-6, 2.8e-6)) == 1
+    assert run_wake(wake_record(tmp_path, 0.4e-6, 0.4e-6), level=0.9) == 1
+    assert run_wake(tmp_path / "absent.txt") == 1
+    assert run_wake(CASES / "garbled_record.txt") == 1
+
+
 def harmonic_record(tmp_path, hd2_dbc, hd3_dbc, peak=0.5, step=0.5e-9):
     time = uneven_time(4.2e-6, step, seed=3)
     phase = 2 * np.pi * 1e6 * time

@@ -81,3 +81,17 @@ def test_noise_rises_with_temperature_and_sheet(design):
 
 def test_committed_values(design):
     assert ladder.VALUES.read_text() == design.values()
+
+
+def test_replica_threshold(design):
+    # the decision changes where rr c = 8 periods of 25 ns over k = 1.5, 133.3 ns
+    c = design.cr0 + ladder.REPLICA_CODE * design.cu[2] + ladder.REPLICA_PARASITIC
+    assert design.rr * c == pytest.approx(133.33e-9, rel=1e-4)
+    assert design.rr == pytest.approx(10e3, rel=1e-3)
+    assert ladder.mim(ladder.mim_side(design.cr0 / ladder.C0_PLATES)) * ladder.C0_PLATES == pytest.approx(design.cr0, rel=1e-3)
+
+
+def test_bank_range_centred(design):
+    # c0 two units under 0.70 of nominal, the unit kept at 1.1 x 0.70 / 31
+    assert design.c0 / design.c_scaled == pytest.approx(0.70 - 2 * 1.1 * 0.70 / 31, rel=1e-9)
+    assert design.cu / design.c_scaled == pytest.approx(1.1 * 0.70 / 31, rel=1e-9)

@@ -8,7 +8,9 @@ one two-stage op-amp with current-reusing feedforward compensation, after the fi
 Active-RC Analog Channel Selection Filter for IEEE 802.11a Wireless LAN" (Hwang and Yoo, 2006),
 Sections II and III. Each integrating capacitor is a fixed MIM capacitor with a 5-bit binary bank,
 so one code held in a small register retunes the filter over process, supply (1.62 to 1.98 V) and
-temperature (-20 to 85 C).
+temperature (-20 to 85 C). An on-chip RC tuning loop finds that code itself after reset or on
+request, by timing the charge of a replica bank through a replica resistor, and a power-down mode
+turns every analog block off for the radio's sleep states while the register keeps its code.
 
 ```
  mixer (200 ohm per side)                                              ADC (1 pF per side)
@@ -16,8 +18,12 @@ temperature (-20 to 85 C).
                 ^  |      ^  |      ^  |      ^  |      ^  |
                 +--|------+  +------|--+------+  +------+  |   leapfrog coupling
                    +-----------------------------------------+
- clk, rst_n, wr, wdata[4:0] ---> boclin_tune ---> code[4:0] ---> ten capacitor banks
+ clk, rst_n, wr, wdata[4:0], cal ---> boclin_tune ---> code[4:0] ---> ten capacitor banks
+                                          |    ^      ---> code_out[4:0], cal_done
+                  trial, reset, sample    v    | decision
+                        boclin_rctune: replica bank charged by Vr / Rr, compared with k Vr
  iref (20 uA) ---> boclin_bias ---> five op-amps, each with its CMFB to vcm
+ pd ---> boclin_bias, op-amps and boclin_rctune off, register kept
 ```
 
 Results
@@ -103,12 +109,14 @@ Blocks
 |---|---|---|
 | boclin_opamp | cells/boclin_opamp.spice, layout/boclin_opamp.py | lvt PMOS input pair with cross-coupled lvt NMOS loads, lvt NMOS second stage, lvt PMOS feedforward pair in the output branch, no Miller capacitor |
 | boclin_cmfb | cells/boclin_cmfb.spice | res_high_po sense of the outputs with shunt capacitors, error amplifier against vcm, drives cmc_out |
-| boclin_bias | cells/boclin_bias.spice | NMOS mirror tree, 50 uA to each op-amp from 20 uA of iref |
-| boclin_capbank | cells/boclin_capbank.spice | C0 of 0.70 of nominal plus 31 unit capacitors in binary groups, NMOS switches on the virtual-ground side |
+| boclin_bias | cells/boclin_bias.spice | NMOS mirror tree, 50 uA to each op-amp from 20 uA of iref; in power-down iref is shunted to vss and every bias and CMFB line pulled to vdd |
+| boclin_capbank | cells/boclin_capbank.spice | C0 of 0.650 of nominal plus 31 unit capacitors in binary groups, NMOS switches on the virtual-ground side |
 | boclin_filter | cells/boclin_filter.spice | five integrators, ten banks, the resistors and the bias, with the code as five pins |
-| boclin_tune | rtl/boclin_tune.sv, flow/ | code register, reset to 12, written on clk while wr is high, with its Icarus testbenches in benches/ and its OpenROAD flow in flow/ |
+| boclin_rctune | cells/boclin_rctune.spice | the tuning loop's analog part: Vr and k Vr from one string of the filter's 5 kohm segments, a two-stage amplifier holding Vr across Rr in the source of the PMOS that charges a copy of bank 3, its reset switch, followers, preamplifier, strong-arm latch and set-reset latch |
+| boclin_tune | rtl/boclin_tune.sv, flow/ | code register, SAR and sequencer: reset to 12, a calibration after reset and on cal, host writes on wr, power-down on pd, with its Icarus testbenches in benches/ and its OpenROAD flow in flow/ |
+| boclin_control | cells/boclin_control.spice | boclin_tune's kit-cell netlist with boclin_rctune |
 | boclin_opamp model | model/boclin_opamp.va, model/fit.py | Verilog-A macromodel of the op-amp with its CMFB, fitted at each corner by model/agree.py |
-| boclin | cells/boclin.spice | the whole IP, boclin_filter with the kit-cell netlist of boclin_tune |
+| boclin | cells/boclin.spice | the whole IP, boclin_filter with boclin_control |
 
 The resistor and capacitor values come from the ladder synthesis in synth/ladder.py, which writes
 cells/boclin_filter_values.spice. R is 5 kohm per side, with the mixer's 200 ohm absorbed into the
@@ -120,11 +128,18 @@ input resistors, and the states are swing-scaled on the capacitors.
 | outp, outn | output | to the ADC, 0.5 V peak differential |
 | vcm | input | common-mode reference, 0.60 V (0.55 to 0.65 V) |
 | iref | input | 20 uA bias current into the pin |
-| clk, rst_n, wr, wdata0 to wdata4 | input | code register: asynchronous reset to code 12, write on the rising clk edge while wr is high |
+| clk | input | the radio's 40 MHz reference, which clocks the register, the loop and the host's writes |
+| rst_n | input | asynchronous reset to code 12; a calibration starts on its release |
+| wr, wdata0 to wdata4 | input | host write of the code on the rising clk edge while wr is high, which ends a running calibration |
+| cal | input | a rising edge starts a calibration, or restarts a running one |
+| pd | input | power-down, active high: bias, op-amps, CMFBs and loop off, register kept |
+| cal_done | output | high when the code in use came from a whole calibration or a host write |
+| code_out0 to code_out4 | output | the code in use |
 | vdd, vss | supply | 1.62 to 1.98 V, shared by the logic |
 
-Code 0 gives the highest cutoff. The host chooses the code whose cutoff is nearest 10 MHz. Each
-bench makes the same choice by a bisection on the AC response inside the deck.
+Code 0 gives the highest cutoff. The loop loads the code whose cutoff lies nearest 10 MHz, within
+the error that doc/datasheet.rst gives. Each bench finds that code by a bisection on the AC
+response inside the deck, and filter_cal compares the loop's code with it.
 
 Use
 ---
@@ -138,10 +153,10 @@ failed is listed in signoff/pending.
 
 | Command | Does |
 |---|---|
-| `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench at the typical corner with the extracted op-amp, printing its figures |
+| `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench, the calibration and the power-down bench at the typical corner with the extracted op-amp, printing their figures |
 | `make test` | runs pytest and then `signoff run` on every configuration in signoff/ |
-| `make schematic` | runs every row's bench at its corners with the op-amp's schematic |
-| `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc and capbank_ac at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
+| `make schematic` | runs the filter benches of the specification's rows at their corners with the op-amp's schematic |
+| `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc, capbank_ac and rctune_block at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
 | `make mismatch` | runs opamp_block with 200 mismatch samples at ss_cold and ff_cold |
 | `make model-records` | runs model_agree and the model's tuning sweep, group delay and IIP3 against level at the five corners |
 | `make model-fault` | fits the model at tt with the planted feedforward fault, in a patched copy of the sources |
@@ -153,5 +168,5 @@ use, KLayout's Python module among them.
 `.ci/run` installs the system packages, prints the pending list and runs `make test`.
 
 `make blocks` prints the block benches at tt (opamp_block, the op-amp alone as the most heavily
-loaded integrator, bias_dc and capbank_ac). Only signoff/boclin_opamp.toml has a row on
-opamp_block, so the run of signoff/boclin.toml notes all three as not run.
+loaded integrator, bias_dc, capbank_ac and rctune_block). Only signoff/boclin_opamp.toml has a row
+on opamp_block, so the run of signoff/boclin.toml notes the first three as not run.
