@@ -264,7 +264,7 @@ every corner.
 Noise, power and area
 ---------------------
 
-The input-referred noise from 10 kHz to 10 MHz is 167 uVrms at 85 C (ss_hot) with the source
+The input-referred noise from 10 kHz to 10 MHz is 168 uVrms at 85 C (ss_hot) with the source
 resistance excluded, from ``.noise`` on the extracted op-amp. The filter draws 24.8 mW at tt, 2.5 mA
 in each op-amp. The drawn op-amp core with its CMFB is 74.4 by 228.5 um.
 
@@ -274,9 +274,9 @@ Crossings and mismatch
 The pairings of supply, temperature, passives and vcm that the five corners leave out are run by
 ``make crossings`` and are in doc/corners.rst with the op-amp's own figures. Every crossing meets
 the cutoff, ripple, rejection and margin limits on the extracted core, and the least CMFB margin is
-64.0 degrees (ss at 1.98 V and -20 C, code 0). Twenty fixed-seed mismatch samples at tt keep the
-cutoff within 9.89 to 10.14 MHz and the ripple under 0.58 dB, with the untrimmed output offset at
-18.3 mV (3 sigma). ``make mismatch`` runs 200 samples of the op-amp at ss_cold and ff_cold, and its
+63.9 degrees (ss at 1.98 V and -20 C, code 0). Twenty fixed-seed mismatch samples at tt keep the
+cutoff within 9.89 to 10.13 MHz and the ripple under 0.60 dB, with the untrimmed output offset at
+18.6 mV (3 sigma). ``make mismatch`` runs 200 samples of the op-amp at ss_cold and ff_cold, and its
 gain kept its sign in all of them.
 
 Against the reference filter

@@ -326,7 +326,7 @@ These plan targets are not rows and are not met yet. The rows hold without them.
 from opamp_block (``make blocks``, the same bench at the other corners and ``make crossings``),
 and doc/corners.rst has them in full.
 
-- The op-amp's DC gain in place is 43.1 dB at ff_hot and 40.0 dB at ff_hot with vcm at 0.55 V,
+- The op-amp's DC gain in place is 43.1 dB at ff_hot and 39.9 dB at ff_hot with vcm at 0.55 V,
   against 50 dB, and 51.0 dB at tt against 55 dB. The input pair's output conductance at 85 C
   sets it, and a longer pair costs unity-gain frequency.
 - The loop's unity-gain frequency in opamp_block is 472 MHz at tt and 394 MHz at ff_hot after
@@ -338,3 +338,9 @@ and doc/corners.rst has them in full.
 - The output common mode of opamp_block lies from 21 mV below to 5 mV above vcm at the five
   corners, and from 42 mV below to 11 mV above it over the 200 mismatch samples at the cold
   corners, against 15 mV.
+- The plan's budget for the self-tuned cutoff does not close for a die that lies between two
+  codes. At the five corners the 10 MHz code moves against the loop's threshold by 2.6% of RC
+  from ss_cold to ff_hot (filter_cal's exact_code against rctune_block's threshold_code), so such
+  a die can reach 2.9% at the cold corners before the loop's own error, which is up to 0.7% over
+  20 samples at tt. The five corners themselves land within 2.4% (cal_cutoff). The in-place gain
+  and integrator-phase targets above are the levers.

@@ -45,16 +45,16 @@ low) and ff_hot (1.98 V, 85 C, high).
 
 | Figure | Limit | Model | Schematic | Extracted | Bench |
 |---|---|---|---|---|---|
-| -3 dB cutoff | 9.7 to 10.3 MHz | 10.18 MHz (ff_hot) | 10.12 MHz (ff_hot) | 10.14 MHz (ff_hot) | filter_ac |
-| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.61 dB (ss_hot) | 0.55 dB (ss_cold) | 0.58 dB (ss_hot) | filter_ac |
-| rejection at 20 MHz | 40 dB or more | 43.9 dB (ff_hot) | 43.9 dB (ff_hot) | 44.0 dB (ff_hot) | filter_ac |
-| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB (ss_cold) | 74.4 dB (ss_cold) | 74.3 dB (ss_cold) | filter_ac |
-| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.05 to 10.11 MHz | 9.89 to 10.14 MHz | filter_ac |
-| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.54 dB | 0.58 dB | filter_ac |
-| output offset, 3 sigma of 20 samples (untrimmed) | none | | 15.6 mV | 18.3 mV | filter_ac |
+| -3 dB cutoff | 9.7 to 10.3 MHz | 10.17 MHz (ff_hot) | 10.11 MHz (ff_hot) | 10.13 MHz (ff_hot) | filter_ac |
+| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.60 dB (ff_hot) | 0.56 dB (ss_cold) | 0.57 dB (ss_hot) | filter_ac |
+| rejection at 20 MHz | 40 dB or more | 44.0 dB (ff_hot) | 43.9 dB (ff_hot) | 44.0 dB (ff_hot) | filter_ac |
+| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB (ss_cold) | 74.4 dB (ss_cold) | 74.2 dB (ss_cold) | filter_ac |
+| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.07 to 10.14 MHz | 9.89 to 10.13 MHz | filter_ac |
+| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.54 dB | 0.60 dB | filter_ac |
+| output offset, 3 sigma of 20 samples (untrimmed) | none | | 14.4 mV | 18.6 mV | filter_ac |
 | op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | | 77.4 degrees (ss_hot) | 77.1 degrees (ss_hot) | filter_loops |
-| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.2 degrees (tt) | 70.0 degrees (tt) | filter_loops |
-| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ss_hot) | 167 uVrms (ss_hot) | filter_noise |
+| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.0 degrees (tt) | 69.9 degrees (tt) | filter_loops |
+| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ss_hot) | 168 uVrms (ss_hot) | filter_noise |
 | out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 31.4 dBV (ff_hot) | 33.9 dBV (ff_hot) | 33.6 dBV (ff_hot) | filter_iip3 |
 | power | 30 mW or less at tt | | 24.8 mW | 24.8 mW | filter_tran |
 | 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | | 43.9 dB | 44.0 dB | filter_tran |
@@ -63,11 +63,28 @@ low) and ff_hot (1.98 V, 85 C, high).
 | code lines wrong after reset or a write | none | | 0 | 0 | filter_tran |
 | cutoff with the model against the transistors | 2 % or less | 0.32 % (ff_hot) | | | model_agree |
 | testbench failures, unknown outputs after reset | none | | | 0, 0 | logic_bench |
-| setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | | | 6.96 ns, 0.149 ns | logic_flow |
+| setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | | | 8.01 ns, 0.119 ns | logic_flow |
 | violations after detailed routing | none | | | 0 | logic_flow |
 | op-amp core area (stretch) | none | | | 16,999 um2 (74.4 by 228.5 um) | lvs |
 
-The search chose code 11 at tt, 26 at ss_cold, 2 at ss_hot, 25 at ff_cold and 1 at ff_hot.
+The tuning loop and power-down rows are the project's own, in signoff/boclin.toml, and come from
+the same sign-off run, with the loop and the logic as schematics and kit cells.
+
+| Figure | Limit | Extracted | Bench |
+|---|---|---|---|
+| cutoff at the code that the loop loaded | 9.7 to 10.3 MHz | 9.79 (ff_hot) to 10.24 MHz (ff_cold) | filter_cal |
+| loop's code against the code nearest 10 MHz | 1 code or less | 1 (ss_cold, ff_cold, ff_hot) | filter_cal |
+| clock periods from the release of rst_n to cal_done | 160 or less | 130 | filter_cal |
+| loop threshold against its design value, 20 samples at tt | 1% of RC or less | -0.67 to +0.70% | rctune_block |
+| loop threshold against its design value at tt | 1% of RC or less | +0.012% | rctune_block |
+| V-to-I amplifier phase margin | 55 degrees or more | 61.0 degrees (ss_cold) | rctune_block |
+| ramp after the 80-period start-up against a settled loop | 0.1% or less | 0.003% (ss_hot) | rctune_block |
+| supply current with pd high, clock stopped | 5 uA or less at tt | 2.5 uA (3.4 uA at ff_hot) | filter_pd |
+| outputs within 5 mV after pd falls | 5 us or less | 0.072 us (ff_hot) | filter_pd |
+| code changes, cal_done or loop state wrong through power-down | none | 0 | filter_pd |
+
+The search chose code 13 at tt, 28 at ss_cold, 4 at ss_hot, 27 at ff_cold and 3 at ff_hot, and
+the loop loaded 13, 27, 4, 26 and 4.
 filter_ac and filter_noise drive the code pins of boclin_filter from buf_2 cells. filter_tran runs
 the whole of boclin from a supply ramp with rst_n held low, then writes the complement of the
 chosen code and the code itself through the register, and checks the five code lines at the banks
@@ -77,9 +94,16 @@ final level 7 to 24 ns after its end.
 model_agree fits the macromodel at each corner from the worst-loaded integrator with the
 extracted op-amp, and runs filter_ac with the model in all five positions at the code that the
 transistors chose. The logic figures are not a netlist's: logic_bench is Icarus on the RTL, and
-logic_flow is the kit's OpenROAD flow (flow/run.py), which routes the register with a 20 ns
-clock, the 50 MHz of the host's register interface, with half of the period given to the host on
-each side of the ports.
+logic_flow is the kit's OpenROAD flow (flow/run.py), which routes the register, SAR and sequencer
+with a 25 ns clock, the radio's 40 MHz reference, with half of the period given to the host and
+the loop on each side of the ports.
+
+filter_cal runs boclin_control (the logic's kit cells with boclin_rctune) and the bias block from
+the release of rst_n through one calibration, and then runs filter_ac's search and the filter at
+the code that the loop loaded, so the filter stays out of the transient. rctune_block drives the
+loop alone through one search from PWL sources and finds its threshold by timing the window, over
+20 mismatch samples at tt. filter_pd runs the whole of boclin, writes a code, starts a calibration,
+raises pd during its start-up with the clock stopped, and wakes it again.
 
 The crossings of the specification's ranges that the five corners leave out, the op-amp's own
 figures at the corners and its 200-sample mismatch runs are in doc/corners.rst, from the schematic
