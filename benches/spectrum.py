@@ -123,6 +123,13 @@ def settling(time, value, begin, end, band, level, offset):
     return time[outside][-1] - begin
 
 
+def later_settling(time, record, begin, arguments):
+    """Settling after begin of the later of the two outputs."""
+    return max(settling(time, record[name], begin, arguments.quiet_end, arguments.band, arguments.level,
+                        arguments.offset)
+               for name in ("voutp", "voutn"))
+
+
 def tran(arguments):
     time, record = read_record(arguments.record, ["vin", "voutp", "voutn"])
     period = 1 / arguments.wanted
@@ -132,19 +139,13 @@ def tran(arguments):
     output = tone_amplitudes(time, vout, arguments.start, period, arguments.periods, frequencies)
     wanted, blocker = (db(out / src) for out, src in zip(output, source))
 
-    # the later of the two outputs sets the settling time
-    settle = max(settling(time, record[name], arguments.ramp_end, arguments.quiet_end, arguments.band,
-                          arguments.level, arguments.offset)
-                 for name in ("voutp", "voutn"))
+    settle = later_settling(time, record, arguments.ramp_end, arguments)
     return {"gain_db": wanted, "select_db": wanted - blocker, "settle_us": settle * 1e6}
 
 
 def wake(arguments):
     time, record = read_record(arguments.record, ["voutp", "voutn"])
-    settle = max(settling(time, record[name], arguments.wake, arguments.quiet_end, arguments.band,
-                          arguments.level, arguments.offset)
-                 for name in ("voutp", "voutn"))
-    return {"wake_us": settle * 1e6}
+    return {"wake_us": later_settling(time, record, arguments.wake, arguments) * 1e6}
 
 
 def main(argv=None):
