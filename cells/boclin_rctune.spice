@@ -81,8 +81,8 @@ xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrz cz g vss sky130_fd_pr__res_high_po w={rw} l={3*seg_l}  ; 15 kohm, 61 to 70 degrees of margin
 
 * replica bank, a copy of bank 3 with its lead
-xbank ramp lead trial0 trial1 trial2 trial3 trial4 vss boclin_capbank c0w={cr_c0} c0l={cr_c0} cuw={c3_cu} cul={c3_cu} swu={c3_swu}
-xlead lead vss sky130_fd_pr__res_generic_po w={rzw} l={c3_rz_l}
+xbank ramp lead trial0 trial1 trial2 trial3 trial4 vss boclin_capbank c0w={cr_c0} c0l={cr_c0} cuw={cr_cu} cul={cr_cu} swu={cr_swu}
+xlead lead vss sky130_fd_pr__res_generic_po w={rzw} l={cr_rz_l}
 cw_ramp ramp vss 30f  ; wire
 
 * reset; the charge it leaves at release takes 0.4% off k vr, within 0.05% at every corner
