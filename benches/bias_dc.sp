@@ -3,7 +3,8 @@ bias_dc: branch currents of the mirror tree into op-amp loads
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* reference with the bandgap's output resistance
+* iref stands for the bandgap block's pmos output, whose 1 mohm to vdd adds about 1 ua that moves
+* with the supply
 iiref vdd iref 20u
 riref vdd iref 1meg
 

@@ -9,8 +9,10 @@ rctune_block: one search of the tuning loop, its decision threshold, start-up an
 vvdd vdd 0 {vdd}
 vsense vdd vddtune 0
 
-* bias block for the reference's gate line, its reference with the bandgap's output resistance;
-* the op-amp lines sink into vdd and the cmfb lines sit at an op-amp's level
+* bias block for the reference's gate line; the op-amp lines sink into vdd and the cmfb lines sit
+* at an op-amp's level
+* iref stands for the bandgap block's pmos output, whose 1 mohm to vdd adds about 1 ua that moves
+* with the supply
 iiref vdd iref 20u
 riref vdd iref 1meg
 vlow lowsource 0 0

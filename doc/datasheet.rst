@@ -95,10 +95,15 @@ Operating conditions
    * - vcm
      - 0.55 to 0.65 V
    * - iref
-     - 20 uA
+     - 20 uA into a pin at 0.76 to 0.82 V, from a source whose output resistance to vdd is 1 Mohm
+       or more
    * - clk
      - 40 MHz within 50 ppm, with the inputs valid from 12.5 ns after the edge and the outputs read
        by 12.5 ns before it
+
+Every bench feeds iref from 20 uA with 1 Mohm to vdd in parallel, which stands for the bandgap
+block's PMOS output and adds 0.8 uA at ss_cold to 1.2 uA at ff_hot (bias_dc at tt, ss_cold and
+ff_hot puts the pin at 0.79, 0.82 and 0.76 V).
 
 The register's timing is closed in the kit's stock OpenROAD flow at its ss library at 1.60 V and
 -40 C and its ff library at 1.95 V and -40 C, with a 5% derate (flow/). The kit has no fast

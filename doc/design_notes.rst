@@ -185,6 +185,16 @@ Output drivers
    Yosys did not know the kit cells' pin directions. The script reads the Liberty file with
    ``read_liberty -lib`` first.
 
+Code drivers under their load
+   The code outputs had buf_2 drivers, which the kit's slow Liberty rates for 0.149 pF, against
+   1.16 pF on bit 4 with ten banks and 2.46 pF with the twenty of an I and Q pair. The flow
+   synthesised the RTL again and sized and buffered its own drivers, so the netlist it timed was
+   not the one the benches simulate. rtl/synth.tcl now maps code bits 0 to 2 to buf_8, bit 3 to
+   buf_12 and bit 4 to buf_16, whose edges with twenty banks are 1.4 to 4.8 ns at the slow corner
+   from the Liberty tables. The flow places that netlist (``SYNTH_NETLIST_FILES``) with every
+   output driver and its net kept (flow/keep_drivers.tcl) and no port buffers of its own, and its
+   output loads are those of twenty banks. The flow still adds its clock tree and hold buffers.
+
 Model
 -----
 
@@ -284,7 +294,8 @@ Icarus versions
 
 Synthesis period
    The stock flow takes the first ``-period`` of the SDC as picoseconds for ABC, so synthesis aimed
-   at 20 ps. flow/config.mk sets ``ABC_CLOCK_PERIOD_IN_PS`` to 20000.
+   at 20 ps. flow/config.mk set ``ABC_CLOCK_PERIOD_IN_PS`` until the flow took the project's own
+   netlist (Code drivers under their load).
 
 Slack of each corner
    The flow's metrics give one worst slack over both corners, and ``report_worst_slack -corner``

@@ -4,12 +4,13 @@ export PLATFORM    = sky130hd
 export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 PDK_ROOT ?= /opt/pdk
 
+# the netlist that the transistor benches simulate, with its sized output drivers, so the flow does not synthesise
+# its own; the drivers are kept as they are and no port gets a buffer of the flow's
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/boclin_tune.sv
-export SYNTH_HDL_FRONTEND = slang
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/rtl/boclin_tune.v
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
-
-# abc would take the sdc's 25 ns period as 25 ps
-export ABC_CLOCK_PERIOD_IN_PS = 25000
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_drivers.tcl
+export DONT_BUFFER_PORTS = 1
 
 # the kit's ss library at 1.60 V, nearest below 1.62 V, and its fastest ff library, at 1.95 V, as none is higher
 # at 1.60 V the cells are slower at -40 C than at 100 C, so the slow corner is cold too

@@ -7,12 +7,12 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# switch gates of the ten banks, 45.4 um of nfet_01v8 per unit weight at an estimated 1.5 fF per um when on, and 60 fF of line
-set_load 0.13 [get_ports {code[0]}]
-set_load 0.20 [get_ports {code[1]}]
-set_load 0.34 [get_ports {code[2]}]
-set_load 0.61 [get_ports {code[3]}]
-set_load 1.16 [get_ports {code[4]}]
+# switch gates of twenty banks, the i and q paths, 136 fF per unit weight, and 2 x 140 fF of line
+set_load 0.416 [get_ports {code[0]}]
+set_load 0.552 [get_ports {code[1]}]
+set_load 0.824 [get_ports {code[2]}]
+set_load 1.368 [get_ports {code[3]}]
+set_load 2.456 [get_ports {code[4]}]
 
 # switches of one copy of bank 3 in the loop's replica, 2.2 um of nfet_01v8 per unit weight at 1.5 fF per um, and 20 fF of line
 set_load 0.023 [get_ports {trial[0]}]
