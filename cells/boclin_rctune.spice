@@ -31,9 +31,25 @@ xt4 t4 t3 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xt5 t5 t4 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xt6 t6 t5 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xt7 t7 t6 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
-xt8 ti t7 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt8 t8 t7 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt9 t9 t8 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt10 t10 t9 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt11 t11 t10 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt12 t12 t11 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt13 t13 t12 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt14 t14 t13 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt15 t15 t14 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt16 t16 t15 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt17 t17 t16 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt18 t18 t17 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt19 t19 t18 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt20 t20 t19 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt21 t21 t20 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt22 t22 t21 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt23 t23 t22 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xt24 ti t23 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 
-* one string of filter segments: vr across the eight from vdd, k vr across the twelve to vss
+* one string of the filter's segments: vr across the 24 from vdd, k vr across the 36 to vss
 xu1 u1 vdd vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xu2 u2 u1 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xu3 u3 u2 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
@@ -41,9 +57,49 @@ xu4 u4 u3 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xu5 u5 u4 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xu6 u6 u5 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xu7 u7 u6 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
-xu8 va u7 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu8 u8 u7 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu9 u9 u8 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu10 u10 u9 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu11 u11 u10 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu12 u12 u11 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu13 u13 u12 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu14 u14 u13 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu15 u15 u14 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu16 u16 u15 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu17 u17 u16 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu18 u18 u17 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu19 u19 u18 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu20 u20 u19 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu21 u21 u20 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu22 u22 u21 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu23 u23 u22 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xu24 va u23 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xis kvr gi va vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xk12 kvr k11 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk36 kvr k35 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk35 k35 k34 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk34 k34 k33 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk33 k33 k32 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk32 k32 k31 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk31 k31 k30 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk30 k30 k29 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk29 k29 k28 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk28 k28 k27 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk27 k27 k26 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk26 k26 k25 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk25 k25 k24 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk24 k24 k23 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk23 k23 k22 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk22 k22 k21 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk21 k21 k20 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk20 k20 k19 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk19 k19 k18 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk18 k18 k17 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk17 k17 k16 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk16 k16 k15 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk15 k15 k14 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk14 k14 k13 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk13 k13 k12 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xk12 k12 k11 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xk11 k11 k10 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xk10 k10 k9 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xk9 k9 k8 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
@@ -60,9 +116,14 @@ xdec1 kvr vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xdec2 kvr vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xdec3 kvr vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* replica resistor in the source of the ramp's current source, so the bank takes vr / rr itself
-xrr1 rm vdd vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
-xrr2 vs rm vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+* replica resistor, six segments as two of r55, in the source of the ramp's current source, so
+* the bank takes vr / rr itself
+xrr1 rr1 vdd vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xrr2 rr2 rr1 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xrr3 rr3 rr2 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xrr4 rr4 rr3 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xrr5 rr5 rr4 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xrr6 vs rr5 vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
 xvi ramp g vs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; small, its drain is on the ramp; saturated to 1 v of ramp
 xupg g en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 rw_sense vs fb 20  ; wire, sense line to the amplifier
@@ -78,7 +139,7 @@ xld2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=15 nf=2 ad=4.35 as=8.7 pd=
 xst g o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xsk g nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrz cz g vss sky130_fd_pr__res_high_po w={rw} l={3*seg_l}  ; 15 kohm, 61 to 70 degrees of margin
+xrz cz g vss sky130_fd_pr__res_high_po w={load_w} l={3*load_l}  ; 15 kohm, 61 to 70 degrees of margin
 
 * replica bank, a copy of bank 3 with its lead
 xbank ramp lead trial0 trial1 trial2 trial3 trial4 vss boclin_capbank c0w={cr_c0} c0l={cr_c0} cuw={cr_cu} cul={cr_cu} swu={cr_swu}
@@ -108,8 +169,8 @@ xpa1 ca1 sr tp vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=
 xpa2 ca2 sk tp vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 xpc1 pa1 vdd ca1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xpc2 pa2 vdd ca2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xpl1 pa1 vdd vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
-xpl2 pa2 vdd vss sky130_fd_pr__res_high_po w={rw} l={seg_l}
+xpl1 pa1 vdd vss sky130_fd_pr__res_high_po w={load_w} l={load_l}  ; narrow, a wide load slows the outputs
+xpl2 pa2 vdd vss sky130_fd_pr__res_high_po w={load_w} l={load_l}
 
 * sample clock
 xck1p clkb sample vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

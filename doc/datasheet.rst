@@ -123,11 +123,12 @@ Self-tuning
 
 The loop charges a copy of the third bank (Cr, with the bank's own switches and lead) from zero with
 a current I = Vr / Rr for eight periods of clk, and a clocked comparator then asks whether the ramp
-has passed k Vr. Rr is two of the filter's 5 kohm res_high_po segments, and Vr and k Vr come from
-one string of the same segments, 8 and 12 of them, so the decision is Rr Cr < 8 T / 1.5 whatever
-Vr, I and the comparator's reference are. The decision tracks the filter's RC products over
-process, supply and temperature, and a 5-bit SAR finds the code. The replica's fixed part is made
-smaller than the bank's so that the SAR's floor becomes the nearest code.
+has passed k Vr. Rr is six of the filter's 5.73 um res_high_po segments, the segments of its
+5 kohm resistors, and Vr and k Vr come from one string of the same segments, 24 and 36 of them,
+so the decision is Rr Cr < 8 T / 1.5 whatever Vr, I and the comparator's reference are. The
+decision tracks the filter's RC products over process, supply and temperature, and a 5-bit SAR
+finds the code. The replica's fixed part is made smaller than the bank's so that the SAR's floor
+becomes the nearest code.
 
 .. list-table::
    :header-rows: 1

@@ -319,6 +319,67 @@ Icarus 13
    Icarus 13 refused a bench process that used a variable before its declaration, which Icarus 12
    compiled. Declarations come first, and both versions give the same figures.
 
+Matched resistors
+-----------------
+
+Resistor width
+   At 1.41 um the body mismatch of res_high_po set the match of two paths. The filter's
+   resistors are now 5.73 um wide, the widest of the kit's fixed widths, which divides the body
+   term by 4.1 at the same resistance. Each is three equal segments in series. The loop's Rr,
+   its divider and the string of its current source use the segments of the filter's 5 kohm
+   resistors (6 for Rr, 24 and 36 for the divider, 24 for the string), so that Rr keeps the
+   filter's share of head and body. The loop's preamplifier loads and its nulling resistor stay at
+   1.41 um, where a wide device would only slow them. The kit that the benches load gives the body
+   2.06% / sqrt(w l) and each head 6.3% / sqrt(w), against the 3.55% and 7.61% of the kit's
+   reference model files.
+
+Segment lengths
+   The segment lengths come from the kit's head (345.8 ohm over the width plus 0.156 um, once per
+   device) and body (325 ohm per square over the length plus 0.247 um and the width less 1 nm),
+   which synth/ladder.py models. One ngspice operating point of w = 5.73 um, l = 28.1 um at 30 C
+   reads 1666.86 ohm at tt, 1893.24 at ss with the high sheet and 1424.75 at ff with the low one,
+   as the model does to 0.01 ohm. The fet corners also move the poly's width by 11 nm, which moved a
+   1.41 um resistor by 0.78% and moves a 5.73 um one by 0.19%.
+
+Lag of the segments
+   The kit lumps each segment's capacitance at its two ends (0.106 fF/um2 over its length and
+   2.08 um of heads, with no edge term in the model that the benches load), so three segments
+   show 8/9 of a line's w R C / 6, 0.139 degrees at 9.44 MHz for 5 kohm with its 55 fF. With the
+   old leads this lag would move the ideal ladder's response by up to 0.09 dB. Each bank's lead
+   now also carries the lag of the state branches into it, weighted by their conductance since the
+   states peak alike, 9.5 to 26.3 ps on top of the 350 ps. The ideal ladder with the lag and these
+   leads lies within 0.008 dB of the ladder without either. filter_ac gives 0.559 dB of ripple at
+   tt against 0.5585 dB before, and the worst op-amp and CMFB margins are 76.4 and 70.3 degrees
+   (77.1 and 69.9 before).
+
+Area
+   Each path's resistors, both sides, take 6,503 um2 of drawn body against 386 um2 at 1.41 um. The
+   loop's segments take 14,512 um2 against 867 um2.
+
+Codes and cutoff at the corners
+   The search's codes did not move: 13 at tt, 28 at ss_cold, 4 at ss_hot, 27 at ff_cold and 3 at
+   ff_hot. Against the 1.41 um resistors the new ones lie 0.6% higher at ss and 0.6% lower at ff,
+   from the poly's width, so ff_hot at code 3 rose from 10.13 to 10.19 MHz. The loop loaded 13,
+   27, 4, 27 and 4 in filter_cal (26 at ff_cold before), and the cutoff at the loaded code lies
+   from 9.84 MHz at ff_hot to 10.13 MHz at ss_cold, against 9.79 to 10.24 MHz before. The noise
+   at ss_hot is 170.3 uVrms against 168 before.
+
+Mismatch rows
+   Twenty fixed-seed samples at tt with the extracted op-amp, before and after:
+
+   ================================  =====================  ======================
+   Row                               1.41 um                5.73 um, 3 segments
+   ================================  =====================  ======================
+   cutoff (cutoff_mismatch)          9.89 to 10.13 MHz      10.10 to 10.12 MHz
+   ripple (ripple_mismatch), worst   0.60 dB                0.58 dB
+   output offset, 3 sigma            18.6 mV                18.3 mV
+   loop threshold (cal_threshold)    -0.67 to +0.70% of RC  -0.25 to +0.39% of RC
+   ================================  =====================  ======================
+
+   Every sample now keeps code 13, where three of the 20 went to 14 before. The loop threshold's
+   sigma fell from 0.35 to 0.18%, and its nominal value at tt is +0.037% against +0.012%. The
+   offset comes from the op-amps and did not change.
+
 Open targets
 ------------
 

@@ -31,16 +31,28 @@ K_BOLTZMANN = 1.380649e-23
 NOISE_BAND = (10e3, 10e6)
 NOISE_TEMP = 85.0
 
-# res_high_po as the kit models it
-RES_WIDTH = 1.41
+# res_high_po as the kit models it. the widest fixed width divides the body mismatch by 4.1
+# against 1.41 um, and each resistor is split into segments because the kit puts half of its
+# capacitance to substrate at each end, where a lone device would show the benches no lag
+RES_WIDTH = 5.73
+SEGMENTS = 3
 SHEET = {"low": 277.0, "nom": 325.0, "high": 370.0}
 HEAD = {"low": 0.875, "nom": 1.0, "high": 1.125}
 HEAD_SHEET = 345.8312
 TC1, TC2, TNOM = 0.514e-3, 0.122e-5, 30.0
 R_CENTRE_TEMP = 27.0
+# the fet corners move the poly's width by twice sw_polycd, 11 nm at ss and ff
+POLY_CD = {"ss": 0.011, "tt": 0.0, "ff": -0.011}
+RES_CAP_AREA = 0.106e-15
+RES_CAP_HEAD = 2.08
+
+# the loop's preamplifier loads and nulling resistor stay narrow, where speed matters more than match
+LOAD_WIDTH = 1.41
+LOAD_OHM = 5e3
 
 # res_generic_po in series with each bank, so that r*c = LEAD_TIME cancels the op-amps'
-# excess phase; the time was set by filter_ac's ripple at the five corners
+# excess phase; the time was set by filter_ac's ripple at the five corners. each bank adds the
+# lag of the segmented resistors into it
 LEAD_TIME = 350e-12
 POLY_SHEET = 48.2
 POLY_WIDTH = 4.0
@@ -62,7 +74,7 @@ MIM_DW = 0.15
 WINDOW = 8 * 25e-9
 THRESHOLD_RATIO = 12 / 8
 REPLICA_BANK = 3
-REPLICA_SEGMENTS = 2
+REPLICA_SEGMENTS = 6
 REPLICA_CODE = 13.5
 REPLICA_PARASITIC = 0.493e-12
 
@@ -134,21 +146,58 @@ def peaks(g):
     return top / top[-1], np.array(where)
 
 
-def resistor(l, sheet="nom", temp=R_CENTRE_TEMP, w=RES_WIDTH):
-    weff = w - 0.001
+def resistor(l, sheet="nom", temp=R_CENTRE_TEMP, w=RES_WIDTH, process="tt"):
+    """One res_high_po device, its head lumped with its body as in the kit."""
+    weff = w - 0.001 + POLY_CD[process]
     head = HEAD_SHEET * HEAD[sheet] / (weff + 0.1558)
     dt = temp - TNOM
     body = SHEET[sheet] * (l + 0.247) / weff * (1 + TC1 * dt + TC2 * dt**2)
     return head + body
 
 
-def resistor_length(value):
-    l = optimize.brentq(lambda l: resistor(l) - value, 0.0, 1e4, xtol=1e-9)
+def resistor_length(value, segments=SEGMENTS, w=RES_WIDTH):
+    """Length of each of the equal segments that make value in series."""
+    l = optimize.brentq(lambda l: segments * resistor(l, w=w) - value, 0.0, 1e4, xtol=1e-9)
     return round(l / GRID) * GRID
 
 
-def lead_resistor(c):
-    return LEAD_TIME / c
+def segmented(value, sheet="nom", temp=R_CENTRE_TEMP, process="tt"):
+    return SEGMENTS * resistor(resistor_length(value), sheet, temp, process=process)
+
+
+def segment_cap(l, w=RES_WIDTH):
+    return RES_CAP_AREA * (w - 0.001) * (l + RES_CAP_HEAD)
+
+
+def segmented_admittance(value, w_rad):
+    """Short-circuit transfer admittance of the segments, their inner ends' capacitance included.
+
+    The capacitance at the two outer ends sits on a driven output and a virtual ground, so it
+    does not enter.
+    """
+    l = resistor_length(value)
+    r = resistor(l)
+    c = segment_cap(l)
+    chain = np.eye(2, dtype=complex)
+    for k in range(SEGMENTS):
+        chain = chain @ np.array([[1, r], [0, 1]])
+        if k < SEGMENTS - 1:
+            chain = chain @ np.array([[1, 0], [1j * w_rad * c, 1]])
+    return 1 / chain[0, 1]
+
+
+def segmented_lag(value):
+    """Delay of the segments' current, w R C / 6 less the ends' share, 1 / SEGMENTS**2 of it."""
+    c = SEGMENTS * segment_cap(resistor_length(value))
+    return value * c / 6 * (1 - 1 / SEGMENTS**2)
+
+
+def resistor_area(value, segments=SEGMENTS, w=RES_WIDTH):
+    return segments * w * resistor_length(value, segments, w)
+
+
+def lead_resistor(c, lag=0.0):
+    return (LEAD_TIME + lag) / c
 
 
 def lead(l):
@@ -183,6 +232,7 @@ class Design:
         self.c0 = C0_SHARE * self.c_scaled
         self.cu = CU_SHARE * self.c_scaled
         self.resistors = self.branches()
+        self.lag = self.bank_lag()
         self.segment = resistor_length(R_LEVEL)
         self.rr = REPLICA_SEGMENTS * resistor(self.segment)
         bank = REPLICA_BANK - 1
@@ -196,6 +246,19 @@ class Design:
             rows.append((name, k, j, int(np.sign(self.a[k, j])),
                          R_LEVEL / (abs(self.a[k, j]) * self.peak[j])))
         return rows
+
+    def bank_lag(self):
+        """Lead that each bank adds for the lag of the segmented resistors into it.
+
+        The states peak alike, so each branch's current goes as its conductance, which weights
+        its lag. The input branch only delays the whole response and is left out.
+        """
+        lag = np.zeros(ORDER)
+        for k in range(ORDER):
+            rows = [(ohm, segmented_lag(ohm)) for _, into, j, _, ohm in self.resistors
+                    if into == k and j is not None]
+            lag[k] = sum(t / ohm for ohm, t in rows) / sum(1 / ohm for ohm, _ in rows)
+        return lag
 
     def network(self, scale=None, c_scale=1.0):
         """Conductances, input vector, capacitors and the resistors of one side."""
@@ -217,6 +280,27 @@ class Design:
         return np.array([np.linalg.solve(1j * x * np.diag(c) - g, b)[-1]
                          for x in w])
 
+    def segmented_response(self, f):
+        """Response with the segments' lag, and each bank behind the lead that answers it."""
+        c = self.c_scaled
+        out = []
+        for x in 2 * np.pi * np.atleast_1d(f):
+            g = np.zeros((ORDER, ORDER), dtype=complex)
+            b = np.zeros(ORDER, dtype=complex)
+            for name, k, j, sign, ohm in self.resistors:
+                y = segmented_admittance(ohm, x)
+                if j is None:
+                    b[k] = 1 / (1 / y + R_MIXER)
+                else:
+                    g[k, j] += sign * y
+            banks = 1j * x * c / (1 + 1j * x * self.lag)
+            out.append(np.linalg.solve(np.diag(banks) - g, b)[-1])
+        return np.array(out)
+
+    def area_um2(self, segments=SEGMENTS, w=RES_WIDTH):
+        """Drawn body area of one path's resistors, both sides."""
+        return 2 * sum(resistor_area(ohm, segments, w) for *_, ohm in self.resistors)
+
     def ripple_db(self, stop=0.8 * F3DB, points=4001):
         db = 20 * np.log10(abs(self.response(np.linspace(1e5, stop, points))))
         return db.max() - db.min()
@@ -229,8 +313,7 @@ class Design:
 
         The code holds RC, so C falls as the resistors rise.
         """
-        scale = {name: resistor(resistor_length(ohm), sheet, temp)
-                 / resistor(resistor_length(ohm))
+        scale = {name: segmented(ohm, sheet, temp) / segmented(ohm)
                  for name, _, _, _, ohm in self.resistors}
         g, b, c, ohms = self.network(scale, 1 / scale["r55"])
         kt4 = 4 * K_BOLTZMANN * (temp + 273.15)
@@ -251,20 +334,28 @@ class Design:
     def bank(self, k):
         """Unit side, switch width per unit and lead length of bank k (0 is the first)."""
         swu = SWITCH_UM_PER_PF * self.cu[k] * 1e12
-        return mim_side(self.cu[k]), swu, lead_length(lead_resistor(self.c_scaled[k]))
+        return mim_side(self.cu[k]), swu, lead_length(lead_resistor(self.c_scaled[k], self.lag[k]))
 
     def values(self):
         lines = ["* generated by synth/ladder.py (python3 -m synth.ladder --write), do not edit"]
-        lines.append(f"* band edge {self.band_edge / 1e6:.4f} MHz, r level {R_LEVEL:.0f} ohm, res_high_po w {RES_WIDTH} um")
+        lines.append(f"* band edge {self.band_edge / 1e6:.4f} MHz, r level {R_LEVEL:.0f} ohm, "
+                     f"res_high_po w {RES_WIDTH} um in {SEGMENTS} equal segments")
         lines.append(f".param rw = {RES_WIDTH:g} rzw = {POLY_WIDTH:g}")
         for name, _, _, _, ohm in self.resistors:
-            lines.append(f".param {name}_l = {resistor_length(ohm):.3f}  $ {ohm:.1f} ohm")
+            lines.append(f".param {name}_l = {resistor_length(ohm):.3f}  $ {ohm:.1f} ohm, "
+                         f"{segmented(ohm):.1f} ohm in segments")
         for k in range(ORDER):
             cu, swu, rz_l = self.bank(k)
             lines.append(f".param c{k + 1}_c0 = {mim_side(self.c0[k] / C0_PLATES):.3f} c{k + 1}_cu = {cu:.3f} "
                          f"c{k + 1}_swu = {swu:.2f}  $ c {self.c_scaled[k] * 1e12:.3f} pF")
-            lines.append(f".param c{k + 1}_rz_l = {rz_l:.3f}  $ lead {lead_resistor(self.c_scaled[k]):.1f} ohm")
-        lines.append(f".param seg_l = {self.segment:.3f}  $ {resistor(self.segment):.1f} ohm, rr {self.rr:.1f} ohm")
+            lead = lead_resistor(self.c_scaled[k], self.lag[k])
+            lines.append(f".param c{k + 1}_rz_l = {rz_l:.3f}  $ lead {lead:.1f} ohm, "
+                         f"{self.lag[k] * 1e12:.1f} ps of it for the segments")
+        lines.append(f".param seg_l = {self.segment:.3f}  $ {resistor(self.segment):.1f} ohm, "
+                     f"a segment of r55, rr {self.rr:.1f} ohm")
+        load_l = resistor_length(LOAD_OHM, 1, LOAD_WIDTH)
+        lines.append(f".param load_w = {LOAD_WIDTH:g} load_l = {load_l:.3f}  "
+                     f"$ {resistor(load_l, w=LOAD_WIDTH):.1f} ohm")
         cu, swu, rz_l = self.bank(REPLICA_BANK - 1)
         lines.append(f".param cr_c0 = {mim_side(self.cr0 / C0_PLATES):.3f} cr_cu = {cu:.3f} cr_swu = {swu:.2f}"
                      f"  $ replica of bank {REPLICA_BANK}, fixed part {self.cr0 * 1e12:.3f} pF")
@@ -283,7 +374,11 @@ def main():
     print("c nominal pF", np.round(d.c_nominal * 1e12, 3))
     print("c scaled pF", np.round(d.c_scaled * 1e12, 3))
     for name, k, j, sign, ohm in d.resistors:
-        print(f"{name} {ohm:8.1f} ohm  l {resistor_length(ohm):.3f} um")
+        print(f"{name} {ohm:8.1f} ohm  {SEGMENTS} x l {resistor_length(ohm):.3f} um, "
+              f"lag {segmented_lag(ohm) * 1e12:.1f} ps")
+    print("bank leads ps", np.round((LEAD_TIME + d.lag) * 1e12, 1))
+    print(f"resistor area {d.area_um2():.0f} um2 a path at {RES_WIDTH} um, "
+          f"{d.area_um2(1, 1.41):.0f} um2 as single devices at 1.41 um")
     print(f"ripple {d.ripple_db():.3f} dB, rejection {d.rejection_db(20e6):.2f} dB at 20 MHz, "
           f"{d.rejection_db(40e6):.2f} dB at 40 MHz")
     print(f"resistor noise {d.noise_uvrms():.1f} uVrms")

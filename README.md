@@ -136,7 +136,7 @@ Blocks
 | boclin_bias | cells/boclin_bias.spice | NMOS mirror tree, 50 uA to each op-amp from 20 uA of iref; in power-down iref is shunted to vss and every bias and CMFB line pulled to vdd |
 | boclin_capbank | cells/boclin_capbank.spice | C0 of 0.650 of nominal plus 31 unit capacitors in binary groups, NMOS switches on the virtual-ground side |
 | boclin_filter | cells/boclin_filter.spice | five integrators, ten banks, the resistors and the bias, with the code as five pins |
-| boclin_rctune | cells/boclin_rctune.spice | the tuning loop's analog part: Vr and k Vr from one string of the filter's 5 kohm segments, a two-stage amplifier holding Vr across Rr in the source of the PMOS that charges a copy of bank 3, its reset switch, followers, preamplifier, strong-arm latch and set-reset latch |
+| boclin_rctune | cells/boclin_rctune.spice | the tuning loop's analog part: Vr and k Vr from one string of the filter's 5.73 um resistor segments, a two-stage amplifier holding Vr across Rr in the source of the PMOS that charges a copy of bank 3, its reset switch, followers, preamplifier, strong-arm latch and set-reset latch |
 | boclin_tune | rtl/boclin_tune.sv, flow/ | code register, SAR and sequencer: reset to 12, a calibration after reset and on cal, host writes on wr, power-down on pd, with its Icarus testbenches in benches/ and its OpenROAD flow in flow/ |
 | boclin_control | cells/boclin_control.spice | boclin_tune's kit-cell netlist with boclin_rctune |
 | boclin_opamp model | model/boclin_opamp.va, model/fit.py | Verilog-A macromodel of the op-amp with its CMFB, fitted at each corner by model/agree.py |
@@ -144,7 +144,9 @@ Blocks
 
 The resistor and capacitor values come from the ladder synthesis in synth/ladder.py, which writes
 cells/boclin_filter_values.spice. R is 5 kohm per side, with the mixer's 200 ohm absorbed into the
-input resistors, and the states are swing-scaled on the capacitors.
+input resistors, and the states are swing-scaled on the capacitors. Each resistor is three equal
+res_high_po segments 5.73 um wide, for match, and the lead resistor of each bank also answers the
+lag of the segments into it.
 
 | Port | Direction | Function |
 |---|---|---|
