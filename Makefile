@@ -18,7 +18,7 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-rtl: build/rtl/boclin_tune.spice
+rtl: build/rtl/boclin_tune.spice build/rtl/boclin_tune_cosim.spice build/rtl/boclin_tune.vvp
 
 model: build/model/boclin_opamp.osdi
 
@@ -37,6 +37,16 @@ build/rtl/boclin_tune.json: rtl/boclin_tune.sv rtl/synth.tcl
 
 build/rtl/boclin_tune.spice: build/rtl/boclin_tune.json rtl/json_to_spice.py $(PACKAGES)
 	$(PYTHON) rtl/json_to_spice.py $< $(KIT_SPICE) boclin_tune $@
+
+# the rtl in d_cosim with the gate netlist's output drivers, for filter_cal and filter_pd
+build/rtl/boclin_tune_cosim.spice: build/rtl/boclin_tune.json rtl/json_to_spice.py $(PACKAGES)
+	$(PYTHON) rtl/json_to_spice.py --cosim $< $(KIT_SPICE) boclin_tune $@
+
+# d_cosim advances icarus in steps of its time precision, which is 1 s unless a timescale sets it
+build/rtl/boclin_tune.vvp: rtl/boclin_tune.sv
+	mkdir -p build/rtl
+	printf '+timescale+1ns/1ps\n' > build/rtl/timescale.f
+	iverilog -g2012 -c build/rtl/timescale.f -o $@ $<
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,8 @@
 calibration: the tuning register and its loop from reset through one calibration
-.include cells/boclin_control.spice
+.include benches/boclin_cosim.inc
+
+* the register from its rtl in icarus, 0.3 ns for a flop's clock to output
+.model boclin_tune_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/boclin_tune.vvp"] delay=0.3n
 
 .param tclk=25n trelease=100n tstop={trelease+134*tclk}
 
@@ -29,7 +32,7 @@ xbpd lowsource 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xbwd lowsource 0 0 vdd vdd wdata sky130_fd_sc_hd__buf_2
 
 xcontrol iref clk rst_n wr wdata wdata wdata wdata wdata cal pd code0 code1 code2 code3 code4
-+ code_out0 code_out1 code_out2 code_out3 code_out4 cal_done vdd 0 boclin_control
++ code_out0 code_out1 code_out2 code_out3 code_out4 cal_done vdd 0 boclin_control_cosim
 
 * code lines, the filter's 600 um line and 68 ff of switch gate per unit weight in the ten banks
 rw_code0 code0 line0 60

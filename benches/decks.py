@@ -1,13 +1,15 @@
 """Decks that a command bench writes and runs itself, through the header and netlist of signoff."""
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 from benches.figures import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
-FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "failed!")
+FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "failed!", "unable to open",
+            "mismatched")
 SEARCH = ".include benches/code_search.inc"
 
 
@@ -35,10 +37,29 @@ def replace_search(deck, text):
     return deck.replace(SEARCH, text)
 
 
+def root_files(body, folder):
+    """Each "$ROOT/path" of a deck linked into its run folder, since ngspice lowers the case of a
+    model's strings and the deck changes folder before its analyses."""
+    targets = []
+
+    def link(match):
+        target = ROOT / match.group(1)
+        if not target.is_file():
+            raise RunError(f"no file {target}")
+        path = folder / f"cosim{len(targets)}"
+        targets.append(target)
+        path.unlink(missing_ok=True)
+        path.symlink_to(target)
+        return f'"./{path.name}"'
+
+    return re.sub(r'"\$ROOT/([^"]+)"', link, body)
+
+
 def run_deck(name, title, body, run, cells, folder=None):
     """Writes and runs one deck in the run folder or one below it, and returns its figures and log."""
     folder = folder or run["directory"]
     folder.mkdir(parents=True, exist_ok=True)
+    body = root_files(body, folder)
     deck = folder / f"{name}.sp"
     lines = [title, ".control", f"cd {folder}", ".endc", f".include {run['header']}", cells, body]
     deck.write_text("\n".join(lines) + "\n")

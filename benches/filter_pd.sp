@@ -1,5 +1,8 @@
 filter_pd: boclin running, a code written, power-down during a calibration, then wake
-.include cells/boclin.spice
+.include benches/boclin_cosim.inc
+
+* the register from its rtl in icarus, 0.3 ns for a flop's clock to output
+.model boclin_tune_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/boclin_tune.vvp"] delay=0.3n
 
 .param written=19
 
@@ -51,7 +54,7 @@ xbwd3 wdsource3 0 0 vdd vdd wdata3 sky130_fd_sc_hd__buf_2
 xbwd4 wdsource4 0 0 vdd vdd wdata4 sky130_fd_sc_hd__buf_2
 
 xdut inp inn outp outn vcm iref clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 cal pd cal_done
-+ code_out0 code_out1 code_out2 code_out3 code_out4 vdd_ip 0 boclin
++ code_out0 code_out1 code_out2 code_out3 code_out4 vdd_ip 0 boclin_cosim
 
 * host wires
 cout0 code_out0 0 20f
@@ -72,7 +75,9 @@ cdone cal_done 0 20f
 .control
 set num_threads=1
 save v(outp) v(outn) i(vip) v(cal_done) v(xdut.xcontrol.loop_pd) v(xdut.xfilter.line0) v(xdut.xfilter.line1) v(xdut.xfilter.line2) v(xdut.xfilter.line3) v(xdut.xfilter.line4)
-tran 0.2n $&tstop 0 0.5n
+* the register's edges are events and the clock's corners are breakpoints, so the steps need
+* only a loose bound
+tran 0.2n $&tstop 0 5n
 
 * code at the banks, cal_done and the loop after the write, in power-down and after wake
 let vhalf = vdd_value/2
@@ -111,9 +116,11 @@ echo "code_changed = $&code_changed"
 echo "cal_done_errors = $&done_errors"
 echo "restart_errors = $&restart_errors"
 
-* supply current of the ip with pd high and the clock stopped, the reference's own current excluded
-let quiet = twake - 0.4u
-meas tran pd_supply avg i(vip) from=$&quiet to=$&twake
+* supply current of the ip with pd high and the clock stopped, the reference's own current excluded,
+* up to the clock's restart two periods before pd falls
+let restart = twake - 2*tclk
+let quiet = restart - 0.4u
+meas tran pd_supply avg i(vip) from=$&quiet to=$&restart
 let pd_current_ua = pd_supply*1e6
 echo "pd_current_ua = $&pd_current_ua"
 

@@ -156,8 +156,9 @@ calibrates and leakage only otherwise. A search that ends at code 0 or 31 loads 
 the die lies outside what the bank covers.
 
 The figures below are from ``signoff run signoff/boclin.toml``. filter_cal runs the loop on
-transistors and kit cells from the release of rst_n through one calibration, and then the filter
-with the extracted op-amp at the code that the loop loaded. rctune_block drives the loop alone and
+transistors, with the register from its RTL behind its kit-cell drivers, from the release of rst_n
+through one calibration, and then the filter with the extracted op-amp at the code that the loop
+loaded. rctune_block drives the loop alone and
 finds its threshold, the fractional code at which the decision changes, by timing the window. The
 10 MHz code is the fractional code at which the filter's cutoff is 10 MHz.
 
@@ -242,22 +243,23 @@ may stay on or sleep.
      - ff_cold
      - ff_hot
    * - supply current with pd high, clock stopped (uA)
-     - 2.51
-     - 2.16
-     - 2.21
-     - 2.81
-     - 3.39
+     - 0.144
+     - 0.128
+     - 0.111
+     - 0.171
+     - 0.416
    * - outputs within 5 mV of their level after pd falls (us)
-     - 0.051
-     - 0.058
-     - 0.058
+     - 0.050
+     - 0.057
+     - 0.057
      - 0.063
-     - 0.072
+     - 0.070
 
-The figures are filter_pd's, from ``signoff run signoff/boclin.toml``: boclin runs, a code is
-written, a calibration starts and pd rises during its start-up with the clock stopped 50 ns later.
-The current is the mean into the IP's vdd from 1.1 to 1.5 us after pd rose, when it is still
-falling as the floating nodes settle; the reference's own current is not in it. After pd falls
+The figures are filter_pd's: boclin runs, a code is written, a calibration starts and pd rises
+during its start-up with the clock stopped 50 ns later. The current is the mean into the IP's vdd
+from 1.05 to 1.45 us after pd rose, up to the clock's restart, when it is still falling as the
+floating nodes settle. The reference's own current is not in it, nor the leakage of the register's
+gates other than its drivers, which run from the RTL there (3 nA at tt and 18 nA at ff_hot). After pd falls
 the code is unchanged, cal_done is low and the loop runs the interrupted calibration again, at
 every corner.
 

@@ -37,6 +37,13 @@ A write that changes nothing
    the chosen code (31 minus it), so every code line toggles, and then the chosen code, and it
    checks all three states.
 
+Power-down current and the clock's restart
+   filter_pd averaged the supply current over the 0.4 us before pd fell, and its clock restarts
+   two periods before that, so the register's kit cells switched for 44 ns inside the window. Of
+   the 2.51 uA at tt they gave 2.36 uA, against 3 nA with the clock stopped (the gate netlist alone
+   in the same state, with and without the restart). The window now ends where the clock
+   restarts, and the kit-cell bench reads 0.146 uA at tt and 0.428 uA at ff_hot.
+
 Circuits
 --------
 
@@ -318,6 +325,69 @@ Power-domain cells in synthesis
 Icarus 13
    Icarus 13 refused a bench process that used a variable before its declaration, which Icarus 12
    compiled. Declarations come first, and both versions give the same figures.
+
+CI time
+-------
+
+Register from its RTL in filter_cal and filter_pd
+   Both benches spent nearly all their time on the register's kit cells, about 1500 transistors
+   solved at every step of a long transient. They now run rtl/boclin_tune.sv in Icarus through
+   ngspice's d_cosim (benches/boclin_cosim.inc). rtl/json_to_spice.py writes the RTL's bridges and
+   the gate netlist's own output drivers from the same Yosys netlist into
+   build/rtl/boclin_tune_cosim.spice, so the drivers follow any change of those cells. filter_tran
+   keeps the kit cells and judges the code path at every corner. The decision from boclin_rctune
+   goes into a kit flop clocked on the falling edge of clk, half a period after sample rose, so
+   the RTL has it before the rising edge on which the gate netlist uses it. The latch thus has
+   12.5 ns to resolve instead of nearly a period.
+
+   CPU minutes of one corner, kit cells against RTL, on a machine shared with other runs:
+
+   ==========  ======  =========  ===
+   Bench       Corner  Kit cells  RTL
+   ==========  ======  =========  ===
+   filter_cal  tt      14.4       2.2
+   filter_cal  ff_hot  22.3       2.3
+   filter_pd   tt      13.3       1.4
+   filter_pd   ff_hot  13.9       1.7
+   ==========  ======  =========  ===
+
+   The RTL runs took 1.5 to 2.1 minutes for filter_cal and 1.3 to 1.9 for filter_pd at the other
+   corners. filter_cal loads the same code in the same 130 periods at all five corners as the
+   kit-cell sign-off run, and its cutoff, ripple and fractional code are equal to the last digit
+   at tt and ff_hot. In filter_pd the codes, cal_done and the loop's state are the same. The
+   wake time moves by up to 1.6 ns (0.0716 against 0.0700 us at ff_hot), which is the spacing of
+   the record's points, and the power-down current is 1.2% lower at tt and 2.9% lower at ff_hot
+   (0.144 against 0.146 uA, 0.416 against 0.428 uA). The RTL leaves out the leakage of the
+   register's gates, which the gate netlist alone gives as 3 nA at tt and 18 nA at ff_hot with its
+   drivers.
+
+Step bound of filter_pd
+   The 0.5 ns bound was for the kit cells. With the register's edges as events a 5 ns bound gives
+   the same codes and current and a wake time within 2 ns, in 1.7 instead of 2.8 minutes at
+   ff_hot. The calibration keeps its steps and ``trtol=1``, which the latch's decisions need.
+
+Time unit of the RTL image
+   Icarus's default timescale is 1 s, and d_cosim advances it in steps of the image's time
+   precision, so the register never left time 0 and its outputs stayed low. The Makefile compiles
+   the image with a timescale of 1 ns / 1 ps from a command file.
+
+One analysis a run
+   An ``op`` ahead of the transient left the register dead in the transient, with "This VVP
+   simulation has already run and can not be reused", since Icarus starts once in an ngspice run.
+   The decks with d_cosim run one transient, and filter_cal's AC stays in its own deck.
+
+Case of the image's path
+   ngspice lowers the case of a model's strings, so an image under a path with capitals was not
+   found. The run printed only "Unable to open input file" and the register's outputs stayed
+   low. signoff links a deck's $ROOT files into the run folder, and benches/decks.py does the same
+   for a command bench's decks, fails on a missing file and counts that message as a failure.
+
+Operating point with the RTL
+   d_cosim runs nothing at the operating point, so the register's outputs start low, with the
+   loop on, its ramp free and code 0 on the lines. The calibration bench's operating point then
+   needs gmin stepping, and the RTL resets 0.5 ns into the transient, which turns the loop off
+   and clears its latch 100 ns before rst_n is released. filter_pd starts from a supply at 0 V,
+   where low outputs are the reset state.
 
 Open targets
 ------------

@@ -68,7 +68,9 @@ low) and ff_hot (1.98 V, 85 C, high).
 | op-amp core area (stretch) | none | | | 16,999 um2 (74.4 by 228.5 um) | lvs |
 
 The tuning loop and power-down rows are the project's own, in signoff/boclin.toml, and come from
-the same sign-off run, with the loop and the logic as schematics and kit cells.
+the same sign-off run, with the loop as schematics and the register from its RTL in Icarus behind
+its kit-cell output drivers. The power-down current and wake figures are from filter_pd at the five
+corners after its window was moved off the clock's restart (doc/design_notes.rst).
 
 | Figure | Limit | Extracted | Bench |
 |---|---|---|---|
@@ -79,8 +81,8 @@ the same sign-off run, with the loop and the logic as schematics and kit cells.
 | loop threshold against its design value at tt | 1% of RC or less | +0.012% | rctune_block |
 | V-to-I amplifier phase margin | 55 degrees or more | 61.0 degrees (ss_cold) | rctune_block |
 | ramp after the 80-period start-up against a settled loop | 0.1% or less | 0.003% (ss_hot) | rctune_block |
-| supply current with pd high, clock stopped | 5 uA or less at tt | 2.5 uA (3.4 uA at ff_hot) | filter_pd |
-| outputs within 5 mV after pd falls | 5 us or less | 0.072 us (ff_hot) | filter_pd |
+| supply current with pd high, clock stopped | 5 uA or less at tt | 0.14 uA (0.42 uA at ff_hot) | filter_pd |
+| outputs within 5 mV after pd falls | 5 us or less | 0.070 us (ff_hot) | filter_pd |
 | code changes, cal_done or loop state wrong through power-down | none | 0 | filter_pd |
 
 The search chose code 13 at tt, 28 at ss_cold, 4 at ss_hot, 27 at ff_cold and 3 at ff_hot, and
@@ -98,12 +100,15 @@ logic_flow is the kit's OpenROAD flow (flow/run.py), which routes the register, 
 with a 25 ns clock, the radio's 40 MHz reference, with half of the period given to the host and
 the loop on each side of the ports.
 
-filter_cal runs boclin_control (the logic's kit cells with boclin_rctune) and the bias block from
-the release of rst_n through one calibration, and then runs filter_ac's search and the filter at
-the code that the loop loaded, so the filter stays out of the transient. rctune_block drives the
-loop alone through one search from PWL sources and finds its threshold by timing the window, over
-20 mismatch samples at tt. filter_pd runs the whole of boclin, writes a code, starts a calibration,
-raises pd during its start-up with the clock stopped, and wakes it again.
+filter_cal runs boclin_control and the bias block from the release of rst_n through one
+calibration, and then runs filter_ac's search and the filter at the code that the loop loaded, so
+the filter stays out of the transient. rctune_block drives the loop alone through one search from
+PWL sources and finds its threshold by timing the window, over 20 mismatch samples at tt. filter_pd
+runs the whole of boclin, writes a code, starts a calibration, raises pd during its start-up with
+the clock stopped, and wakes it again. Both run the register from rtl/boclin_tune.sv in Icarus
+through ngspice's d_cosim, with the gate netlist's own output drivers and a kit flop on the loop's
+decision (benches/boclin_cosim.inc), which takes them from about 14 to about 2 CPU minutes a
+corner. filter_tran keeps the register's kit cells.
 
 The crossings of the specification's ranges that the five corners leave out, the op-amp's own
 figures at the corners and its 200-sample mismatch runs are in doc/corners.rst, from the schematic
@@ -168,7 +173,8 @@ response inside the deck, and filter_cal compares the loop's code with it.
 Use
 ---
 
-The project needs ngspice, Yosys with read_slang, Magic, netgen, KLayout, the sky130A kit under
+The project needs ngspice with its d_cosim library for Icarus (ivlng), Icarus Verilog, Yosys with
+read_slang, Magic, netgen, KLayout, the sky130A kit under
 $PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the sign-off command installed on
 the machine, which runs the benches at every corner and judges the figures against
 signoff/boclin.limits.toml. Only a last
