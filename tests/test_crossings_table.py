@@ -57,3 +57,21 @@ def test_empty_table_fails(tmp_path):
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["crossings_table.py", str(tmp_path / "none.csv"), "--run", "make crossings", "--netlist", "the schematic"])
     assert crossings_table.main() == 1
+
+
+def test_codes_left_counts_to_the_nearer_end(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ncode,fs,27,,schematic\ncode,sf,3,,schematic\n")
+    values, corners = crossings_table.read_values([str(path)])
+    assert crossings_table.codes_left(values, corners) == {"fs": 4, "sf": 3}
+    lines = crossings_table.table(values, corners).splitlines()
+    fs = lines.index("   * - fs")
+    assert lines[fs + 1:fs + 3] == ["     - 27", "     - 4"]
+
+
+def test_a_code_outside_the_bank_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ncode,fs,33,,schematic\n")
+    values, corners = crossings_table.read_values([str(path)])
+    with pytest.raises(ValueError):
+        crossings_table.table(values, corners)
