@@ -77,7 +77,7 @@ CROSSINGS_NETLIST ?= extracted
 CROSSINGS_extracted = the extracted op-amp and CMFB (parallel fingers merged) with every other block from its schematic
 CROSSINGS_schematic = every block from its schematic
 crossings: all
-	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac rctune_block \
+	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac rctune_block filter_cal \
 	  --out build/crossings/$(CROSSINGS_NETLIST) $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/$(CROSSINGS_NETLIST)/spec/values.csv \
 	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" --netlist "$(CROSSINGS_$(CROSSINGS_NETLIST))" \

@@ -14,6 +14,8 @@ calibration: the tuning register and its loop from reset through one calibration
 * supply and reference
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
+* iref stands for the bandgap block's pmos output, whose 1 mohm to vdd adds about 1 ua that moves
+* with the supply
 iiref vdd iref 20u
 riref vdd iref 1meg
 

@@ -18,6 +18,8 @@ rsup vsupply vdd 1
 vip vdd vdd_ip 0
 vvcm vcmsource 0 dc 0.6 pwl(0 0 {tramp} 0.6)
 rvcm vcmsource vcm 500
+* iref stands for the bandgap block's pmos output, whose 1 mohm to vdd adds about 1 ua that moves
+* with the supply
 iiref vdd iref dc 20u pwl(0 0 {tramp} 20u)
 riref vdd iref 1meg
 cadcp outp 0 1p

@@ -4,7 +4,8 @@ Corners, crossings and mismatch
 The five corners of the sign-off run hold process, supply, temperature and passives together
 in the pairings that bound each figure. The ranges of the specification allow other pairings,
 so each block's shortest bench (filter_ac, filter_loops at codes 0 and 31, opamp_block, bias_dc,
-capbank_ac and rctune_block) is also run at every crossing below by ``make crossings``, outside CI. Its configuration is
+capbank_ac and rctune_block) and the whole calibration (filter_cal) are also run at every
+crossing below by ``make crossings``, outside CI. Its configuration is
 benches/crossings.toml, which holds the specification's limits for these benches and the plan's
 targets for the op-amp alone.
 

@@ -189,7 +189,7 @@ failed is listed in signoff/pending.
 | `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench, the calibration and the power-down bench at the typical corner with the extracted op-amp, printing their figures |
 | `make test` | runs pytest and then `signoff run` on every configuration in signoff/ |
 | `make schematic` | runs the filter benches of the specification's rows at their corners with the op-amp's schematic |
-| `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc, capbank_ac and rctune_block at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
+| `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc, capbank_ac, rctune_block and filter_cal at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
 | `make mismatch` | runs opamp_block with 200 mismatch samples at ss_cold and ff_cold |
 | `make model-records` | runs model_agree and the model's tuning sweep, group delay and IIP3 against level at the five corners |
 | `make model-fault` | fits the model at tt with the planted feedforward fault, in a patched copy of the sources |
