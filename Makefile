@@ -76,12 +76,16 @@ schematic: all
 CROSSINGS_NETLIST ?= extracted
 CROSSINGS_extracted = the extracted op-amp and CMFB (parallel fingers merged) with every other block from its schematic
 CROSSINGS_schematic = every block from its schematic
+LOOP_ROWS = code,exact_code,threshold_code,loaded_code,cal_cutoff
 crossings: all
 	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac rctune_block filter_cal \
 	  --out build/crossings/$(CROSSINGS_NETLIST) $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/$(CROSSINGS_NETLIST)/spec/values.csv \
 	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" --netlist "$(CROSSINGS_$(CROSSINGS_NETLIST))" \
 	  > doc/crossings_$(CROSSINGS_NETLIST).rst || exit 1; \
+	$(if $(filter extracted,$(CROSSINGS_NETLIST)),$(PYTHON) doc/crossings_table.py build/crossings/extracted/spec/values.csv \
+	  --run "make crossings" --netlist "$(CROSSINGS_extracted)" --rows $(LOOP_ROWS) \
+	  > doc/crossings_loop.rst || exit 1;) \
 	exit $$status
 
 # 200 mismatch samples of the op-amp at both cold corners, where the first stage is nearest to latching

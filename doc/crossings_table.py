@@ -6,7 +6,7 @@ COLUMNS = [
     ("cutoff", "", "cutoff (MHz)"),
     ("ripple", "", "ripple (dB)"),
     ("rejection_20m", "", "rejection at 20 MHz (dB)"),
-    ("code", "", "code"),
+    ("code", "", "search's code"),
     ("codes_left", "", "codes left at the nearer end"),
     ("opamp_pm", "code=0", "op-amp margin, code 0 (deg)"),
     ("opamp_pm", "code=31", "op-amp margin, code 31 (deg)"),
@@ -75,12 +75,16 @@ def codes_left(values, corners):
     return left
 
 
-def table(values, corners):
+def table(values, corners, rows=None):
     values = dict(values)
     for corner, left in codes_left(values, corners).items():
         values[("codes_left", "", corner)] = left
+    unknown = set(rows or ()) - {column[0] for column in COLUMNS}
+    if unknown:
+        raise ValueError(f"no column for {', '.join(sorted(unknown))}")
     columns = [column for column in COLUMNS
-               if any((column[0], column[1], corner) in values for corner in corners)]
+               if (rows is None or column[0] in rows)
+               and any((column[0], column[1], corner) in values for corner in corners)]
     header = ["corner"] + [column[2] for column in columns]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     body = [[corner] + [format_value(values.get((column[0], column[1], corner))) for column in columns]
@@ -102,10 +106,12 @@ def main():
     parser.add_argument("values", nargs="+")
     parser.add_argument("--run", required=True)
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--rows", help="comma-separated rows to keep, in the table's own order")
     arguments = parser.parse_args()
+    rows = arguments.rows.split(",") if arguments.rows else None
     try:
         values, corners = read_values(arguments.values)
-        text = table(values, corners)
+        text = table(values, corners, rows)
     except (OSError, ValueError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

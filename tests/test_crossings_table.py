@@ -75,3 +75,16 @@ def test_a_code_outside_the_bank_fails(tmp_path):
     values, corners = crossings_table.read_values([str(path)])
     with pytest.raises(ValueError):
         crossings_table.table(values, corners)
+
+
+def test_rows_keep_only_the_named_columns():
+    values, corners = crossings_table.read_values([str(CASES / "crossings_values.csv")])
+    lines = crossings_table.table(values, corners, ["cutoff"]).splitlines()
+    fs = lines.index("   * - fs")
+    assert lines[fs + 1:] == ["     - 10", "   * - sf", "     - 10.11"]
+
+
+def test_an_unknown_row_fails():
+    values, corners = crossings_table.read_values([str(CASES / "crossings_values.csv")])
+    with pytest.raises(ValueError):
+        crossings_table.table(values, corners, ["cutof"])
