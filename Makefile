@@ -9,7 +9,6 @@ KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 .PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch model-records model-fault datasheet layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
-LOOP_BENCHES = filter_cal filter_pd
 
 all: rtl model benches layout
 
@@ -48,10 +47,21 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
+# the long single runs start at once, each in its own folder, and the short benches share the other
+# cores in one more call, because a single call starts the runs in the configuration's order
+TT_LONG = filter_pd filter_cal filter_tran
+TT_SHORT = filter_ac filter_iip3 filter_loops filter_noise
+TT_JOBS ?= $(shell nproc)
+TT_SHORT_JOBS = $(shell echo $$(( $(TT_JOBS) > $(words $(TT_LONG)) + 1 ? $(TT_JOBS) - $(words $(TT_LONG)) : 1 )))
+.PHONY: tt-short $(TT_LONG:%=tt-%)
 tt: all
-	for bench in $(BENCHES) $(LOOP_BENCHES); do \
-	  signoff sim signoff/boclin.toml $$bench --corner tt || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(TT_LONG) short) --output-sync=target $(TT_LONG:%=tt-%) tt-short
+
+$(TT_LONG:%=tt-%):
+	signoff sim signoff/boclin.toml $(@:tt-%=%) --corner tt -j 1 --out build/tt/$(@:tt-%=%)
+
+tt-short:
+	signoff sim signoff/boclin.toml $(TT_SHORT) --corner tt -j $(TT_SHORT_JOBS) --out build/tt/short
 
 blocks: all
 	for bench in opamp_block bias_dc capbank_ac rctune_block; do \

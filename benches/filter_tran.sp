@@ -3,8 +3,15 @@ filter_tran: boclin from power-up, a code write, then a wanted tone and a blocke
 
 .param code=12
 .param rforce=1
-.param tramp=1u trelease=1.5u twrite=2.5u twrite2=3u ttone=4u tstop=7u
 .param tone=0.2
+
+* the outputs stay quiet for 5.6 us after the ramp (to 6.6 us), longer than the powerup row allows,
+* so that a slow settling is seen. The tones settle for 0.8 us before their one whole period.
+.param tramp=1u trelease=1.5u twrite=6.7u twrite2=6.9u ttone=7.2u tstop=9u
+
+* steps set by truncation error alone, which keeps them near 1 ns on the tones and lets them
+* grow to 50 ns in the quiet window
+.option trtol=0.03
 
 * supply, references and adc
 vsup vsupply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -25,18 +32,19 @@ vblockn sn wantn sin(0 {-tone/2} 20meg {ttone})
 rmixp sp inp 200
 rmixn sn inn 200
 
-* logic inputs through buf_2, 1 ns edges; the complement of the code goes in first,
-* so every code line must toggle on the second write
+* logic inputs through buf_2, 1 ns edges, with data and wr 20 ns ahead of the clock and held
+* until it falls. The complement of the code goes in first, so every code line must toggle on
+* the second write.
 vrst rstsource 0 dc 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
-vwr wrsource 0 dc 0 pwl(0 0 {twrite-20n} 0 {twrite-19n} {vdd} {twrite+20n} {vdd} {twrite+21n} 0
-+ {twrite2-20n} 0 {twrite2-19n} {vdd} {twrite2+20n} {vdd} {twrite2+21n} 0)
+vwr wrsource 0 dc 0 pwl(0 0 {twrite-20n} 0 {twrite-19n} {vdd} {twrite+10n} {vdd} {twrite+11n} 0
++ {twrite2-20n} 0 {twrite2-19n} {vdd} {twrite2+10n} {vdd} {twrite2+11n} 0)
 vclk clksource 0 dc 0 pwl(0 0 {twrite} 0 {twrite+1n} {vdd} {twrite+10n} {vdd} {twrite+11n} 0
 + {twrite2} 0 {twrite2+1n} {vdd} {twrite2+10n} {vdd} {twrite2+11n} 0)
-vwd0 wdsource0 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/1)-2*floor((31-code)/2))} {twrite2-40n} {vdd*(floor((31-code)/1)-2*floor((31-code)/2))} {twrite2-39n} {vdd*(floor(code/1)-2*floor(code/2))})
-vwd1 wdsource1 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/2)-2*floor((31-code)/4))} {twrite2-40n} {vdd*(floor((31-code)/2)-2*floor((31-code)/4))} {twrite2-39n} {vdd*(floor(code/2)-2*floor(code/4))})
-vwd2 wdsource2 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/4)-2*floor((31-code)/8))} {twrite2-40n} {vdd*(floor((31-code)/4)-2*floor((31-code)/8))} {twrite2-39n} {vdd*(floor(code/4)-2*floor(code/8))})
-vwd3 wdsource3 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/8)-2*floor((31-code)/16))} {twrite2-40n} {vdd*(floor((31-code)/8)-2*floor((31-code)/16))} {twrite2-39n} {vdd*(floor(code/8)-2*floor(code/16))})
-vwd4 wdsource4 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/16)-2*floor((31-code)/32))} {twrite2-40n} {vdd*(floor((31-code)/16)-2*floor((31-code)/32))} {twrite2-39n} {vdd*(floor(code/16)-2*floor(code/32))})
+vwd0 wdsource0 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/1)-2*floor((31-code)/2))} {twrite2-20n} {vdd*(floor((31-code)/1)-2*floor((31-code)/2))} {twrite2-19n} {vdd*(floor(code/1)-2*floor(code/2))})
+vwd1 wdsource1 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/2)-2*floor((31-code)/4))} {twrite2-20n} {vdd*(floor((31-code)/2)-2*floor((31-code)/4))} {twrite2-19n} {vdd*(floor(code/2)-2*floor(code/4))})
+vwd2 wdsource2 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/4)-2*floor((31-code)/8))} {twrite2-20n} {vdd*(floor((31-code)/4)-2*floor((31-code)/8))} {twrite2-19n} {vdd*(floor(code/4)-2*floor(code/8))})
+vwd3 wdsource3 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/8)-2*floor((31-code)/16))} {twrite2-20n} {vdd*(floor((31-code)/8)-2*floor((31-code)/16))} {twrite2-19n} {vdd*(floor(code/8)-2*floor(code/16))})
+vwd4 wdsource4 0 dc 0 pwl(0 0 {tramp} {vdd*(floor((31-code)/16)-2*floor((31-code)/32))} {twrite2-20n} {vdd*(floor((31-code)/16)-2*floor((31-code)/32))} {twrite2-19n} {vdd*(floor(code/16)-2*floor(code/32))})
 xbrst rstsource 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xbwr wrsource 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
 xbclk clksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
@@ -92,7 +100,7 @@ echo "code = $&search_code"
 
 alterparam rforce=1e12
 reset
-tran 0.5n $&tstop 0 0.5n
+tran 0.5n $&tstop 0 50n
 
 * code lines at the banks after reset and after each write
 let vhalf = vdd_value/2

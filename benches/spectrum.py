@@ -37,13 +37,19 @@ def read_record(path, columns):
     return time, {name: table[:, names.index(name)] for name in columns}
 
 
-def tone_amplitudes(time, value, start, period, periods, frequencies, samples_per_period=1024):
-    """Peak amplitude at each frequency, over whole periods of the common period."""
+def window_grid(time, start, period, periods, samples_per_period=1024):
+    """Even sample times over whole periods from start, inside the record."""
     stop = start + periods * period
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise RecordError(f"record covers {time[0]:.3g} to {time[-1]:.3g} s, not the window {start:.3g} to {stop:.3g} s")
     count = samples_per_period * periods
-    grid = start + np.arange(count) * (stop - start) / count
+    return start + np.arange(count) * (stop - start) / count
+
+
+def tone_amplitudes(time, value, start, period, periods, frequencies, samples_per_period=1024):
+    """Peak amplitude at each frequency, over whole periods of the common period."""
+    grid = window_grid(time, start, period, periods, samples_per_period)
+    count = len(grid)
     spectrum = np.fft.rfft(np.interp(grid, time, value)) * 2 / count
     amplitudes = []
     for frequency in frequencies:
@@ -106,7 +112,7 @@ def hd3(arguments):
     return {**{name: db(ratio) for name, ratio in ratios.items()}, "out_peak_v": fundamental}
 
 
-def settling(time, value, begin, end, band, level, offset):
+def settling(time, value, begin, end, band, level, offset, crossing=False):
     """Time after begin at which the value last leaves a band around its final level."""
     tail = (time >= end - 0.1 * (end - begin)) & (time <= end)
     if tail.sum() < 2:
@@ -120,17 +126,26 @@ def settling(time, value, begin, end, band, level, offset):
     outside = inside & (np.abs(value - final) > band)
     if not outside.any():
         return 0.0
-    return time[outside][-1] - begin
+    last = np.flatnonzero(outside)[-1]
+    if not crossing or last + 1 == len(time) or time[last + 1] > end:
+        return time[last] - begin
+
+    # where the straight line to the next point enters the band, so the figure does not move with the step
+    edge = final + np.copysign(band, value[last] - final)
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    return time[last] + share * (time[last + 1] - time[last]) - begin
 
 
-def later_settling(time, record, begin, arguments):
+def later_settling(time, record, begin, arguments, crossing=False):
     """Settling after begin of the later of the two outputs."""
     return max(settling(time, record[name], begin, arguments.quiet_end, arguments.band, arguments.level,
-                        arguments.offset)
+                        arguments.offset, crossing)
                for name in ("voutp", "voutn"))
 
 
 def tran(arguments):
+    if arguments.start < arguments.quiet_end:
+        raise RecordError("the tones' window starts inside the settling window")
     time, record = read_record(arguments.record, ["vin", "voutp", "voutn"])
     period = 1 / arguments.wanted
     frequencies = [arguments.wanted, arguments.blocker]
@@ -138,8 +153,18 @@ def tran(arguments):
     source = tone_amplitudes(time, record["vin"], arguments.start, period, arguments.periods, frequencies)
     output = tone_amplitudes(time, vout, arguments.start, period, arguments.periods, frequencies)
     wanted, blocker = (db(out / src) for out, src in zip(output, source))
+    settle = later_settling(time, record, arguments.ramp_end, arguments, crossing=True)
 
-    settle = later_settling(time, record, arguments.ramp_end, arguments)
+    # an output still drifting when the settling window ends would leave its mean over the tones'
+    # whole periods away from the level it seemed to have settled to
+    grid = window_grid(time, arguments.start, period, arguments.periods)
+    tail_start = arguments.quiet_end - 0.1 * (arguments.quiet_end - arguments.ramp_end)
+    tail = (time >= tail_start) & (time <= arguments.quiet_end)
+    for name in ("voutp", "voutn"):
+        drift = np.interp(grid, time, record[name]).mean() - record[name][tail].mean()
+        if abs(drift) > arguments.band:
+            raise RecordError(f"{name} moves {drift * 1e3:.3g} mV after the settling window")
+
     return {"gain_db": wanted, "select_db": wanted - blocker, "settle_us": settle * 1e6}
 
 

@@ -37,6 +37,53 @@ A write that changes nothing
    the chosen code (31 minus it), so every code line toggles, and then the chosen code, and it
    checks all three states.
 
+Run time of filter_tran
+   filter_tran held every step of its 7 us transient to 0.5 ns and took 9.2 minutes of CPU at tt
+   and 8.9 at ff_hot, 1.4 of them in the code search. Only the tones need short steps.
+   Trapezoidal integration warps the response at the 20 MHz blocker by about (2 pi f h)^2 / 12,
+   so select_db read 0.05 dB high with a 1 ns bound, 0.9 dB high with ``trtol=1`` (3.4 ns steps)
+   and 3.5 dB high with the default tolerance (7 ns). The transient now sets its steps by
+   truncation error alone (``trtol=0.03``), which gives about 1 ns on the tones and less at the
+   logic's edges, and up to 50 ns in the quiet window. The window after the ramp is 5.6 us long, past the powerup row's 5 us,
+   and costs a few seconds. The writes follow it, and the tones settle for 0.8 us before one whole
+   period, over which an ideal Chebyshev response reads select_db within 0.01 dB of its steady
+   state. The post reads the settling where the output enters the band between two points, since
+   the steps after the ramp are now 2 to 3 ns long, and it fails when an output's mean over the
+   tones lies more than the band from the level it settled to.
+
+   The run now takes 5.3 minutes at tt and 5.7 at ff_hot. Run side by side under the same load,
+   the old and new decks took 14.6 and 7.4 minutes, with 34,914 and 13,363 transient iterations.
+   power_mw and code_errors are unchanged at both corners. select_db reads 0.06 dB higher
+   (44.02 against 43.96 dB at tt, 43.98 against 43.92 at ff_hot) from the longer steps on the
+   blocker, and gain_db 0.0003 and 0.0007 dB lower. settle_us is 0.0140 us at tt and 0.0243 us at
+   ff_hot, as the new post reads from the old records. ss_cold, ss_hot and ff_cold hold every row
+   with the new deck, at 7.8 to 8.4 minutes each while every core of the machine was busy.
+
+Run time of the typical corner
+   CPU minutes of each bench at tt, measured one run at a time on a machine shared with other
+   work, are below. The load changed between runs, so they are good to about a factor of 1.5, and
+   filter_cal ran while every core was busy.
+
+   ============  ====  ======  =====
+   Bench         Runs  Before  After
+   ============  ====  ======  =====
+   filter_ac     21    4.5     4.5
+   filter_loops  2     1.7     1.7
+   filter_noise  1     0.4     0.4
+   filter_iip3   1     1.3     1.3
+   filter_tran   1     9.2     5.3
+   filter_cal    1     22.2    22.2
+   filter_pd     1     15.3    15.3
+   ============  ====  ======  =====
+
+   ``make tt`` called ``signoff sim`` for the seven benches one after another. One call with every
+   bench runs their runs side by side, but starts them in the configuration's order, so with seven
+   cores filter_tran began about a minute after filter_ac and the five filter benches took
+   5 min 27 s. The target now starts filter_pd, filter_cal and filter_tran at once, each in its
+   own folder under build/tt, and runs the other benches in one more call on the remaining cores
+   of ``TT_JOBS`` (all of them by default). Its wall time is that of the longest single run, filter_cal or
+   filter_pd, until those two benches are shortened, and then filter_tran's.
+
 Circuits
 --------
 

@@ -177,7 +177,7 @@ failed is listed in signoff/pending.
 
 | Command | Does |
 |---|---|
-| `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench, the calibration and the power-down bench at the typical corner with the extracted op-amp, printing their figures |
+| `make tt` | builds the register netlist, the probed filter and the drawn core, and runs every filter bench, the calibration and the power-down bench at the typical corner with the extracted op-amp, side by side (filter_pd, filter_cal and filter_tran at once, the others on the remaining cores of `TT_JOBS`, all by default), printing their figures and leaving the runs in build/tt |
 | `make test` | runs pytest and then `signoff run` on every configuration in signoff/ |
 | `make schematic` | runs the filter benches of the specification's rows at their corners with the op-amp's schematic |
 | `make crossings` | runs filter_ac, filter_loops, opamp_block, bias_dc, capbank_ac and rctune_block at the crossings of benches/crossings.toml and writes doc/crossings_extracted.rst (`CROSSINGS_NETLIST=schematic` for the schematic) |
