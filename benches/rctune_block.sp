@@ -2,8 +2,8 @@ rctune_block: one search of the tuning loop, its decision threshold, start-up an
 
 * logic timing, all edges on the 40 mhz clock; the control section sets these for each run
 .param tper=25n window={8*tper}
-.param pdlevel={vdd} tpd=100n r0={tpd+80*tper} w0={window} f0={r0+w0+tper}
-.param c0=16 c1=16 c2=16 c3=16 c4=16
+.param pdlevel={vdd} tpd=100n r0={tpd+80*tper} w0={window}
+.param c0=16
 
 * supply, the rctune cell's own supply through an ammeter
 vvdd vdd 0 {vdd}
@@ -20,47 +20,16 @@ xbpdbias lowsource 0 0 vdd vdd pdbias sky130_fd_sc_hd__buf_2
 xbias iref vdd vdd vdd vdd vdd cmc cmc cmc cmc cmc pdbias vdd 0 boclin_bias
 vcmc cmc 0 1.1
 
-* logic inputs through buf_2, 1 ns edges. an integration starts as reset falls at r0 and
-* ends as sample rises w0 later; from f0 the search runs on 8-period windows
+* logic inputs through buf_2, 1 ns edges. one integration of code c0 starts as reset falls at r0
+* and ends as sample rises w0 later
 vpd pdsource 0 pwl(0 {pdlevel} {tpd} {pdlevel} {tpd+1n} 0)
-vreset resetsource 0 pwl(0 {vdd} {r0} {vdd} {r0+1n} 0
-+ {f0} 0 {f0+1n} {vdd} {f0+tper} {vdd} {f0+tper+1n} 0
-+ {f0+10*tper} 0 {f0+10*tper+1n} {vdd} {f0+11*tper} {vdd} {f0+11*tper+1n} 0
-+ {f0+20*tper} 0 {f0+20*tper+1n} {vdd} {f0+21*tper} {vdd} {f0+21*tper+1n} 0
-+ {f0+30*tper} 0 {f0+30*tper+1n} {vdd} {f0+31*tper} {vdd} {f0+31*tper+1n} 0
-+ {f0+40*tper} 0 {f0+40*tper+1n} {vdd})
-vsample samplesource 0 pwl(0 0 {r0+w0} 0 {r0+w0+1n} {vdd} {f0} {vdd} {f0+1n} 0
-+ {f0+9*tper} 0 {f0+9*tper+1n} {vdd} {f0+10*tper} {vdd} {f0+10*tper+1n} 0
-+ {f0+19*tper} 0 {f0+19*tper+1n} {vdd} {f0+20*tper} {vdd} {f0+20*tper+1n} 0
-+ {f0+29*tper} 0 {f0+29*tper+1n} {vdd} {f0+30*tper} {vdd} {f0+30*tper+1n} 0
-+ {f0+39*tper} 0 {f0+39*tper+1n} {vdd} {f0+40*tper} {vdd} {f0+40*tper+1n} 0)
-
-* trial lines, code ck in the k-th integration
-vtrial0 trialsource0 0 pwl(0 {vdd*(c0-2*floor(c0/2))}
-+ {f0} {vdd*(c0-2*floor(c0/2))} {f0+1n} {vdd*(c1-2*floor(c1/2))}
-+ {f0+10*tper} {vdd*(c1-2*floor(c1/2))} {f0+10*tper+1n} {vdd*(c2-2*floor(c2/2))}
-+ {f0+20*tper} {vdd*(c2-2*floor(c2/2))} {f0+20*tper+1n} {vdd*(c3-2*floor(c3/2))}
-+ {f0+30*tper} {vdd*(c3-2*floor(c3/2))} {f0+30*tper+1n} {vdd*(c4-2*floor(c4/2))})
-vtrial1 trialsource1 0 pwl(0 {vdd*(floor(c0/2)-2*floor(c0/4))}
-+ {f0} {vdd*(floor(c0/2)-2*floor(c0/4))} {f0+1n} {vdd*(floor(c1/2)-2*floor(c1/4))}
-+ {f0+10*tper} {vdd*(floor(c1/2)-2*floor(c1/4))} {f0+10*tper+1n} {vdd*(floor(c2/2)-2*floor(c2/4))}
-+ {f0+20*tper} {vdd*(floor(c2/2)-2*floor(c2/4))} {f0+20*tper+1n} {vdd*(floor(c3/2)-2*floor(c3/4))}
-+ {f0+30*tper} {vdd*(floor(c3/2)-2*floor(c3/4))} {f0+30*tper+1n} {vdd*(floor(c4/2)-2*floor(c4/4))})
-vtrial2 trialsource2 0 pwl(0 {vdd*(floor(c0/4)-2*floor(c0/8))}
-+ {f0} {vdd*(floor(c0/4)-2*floor(c0/8))} {f0+1n} {vdd*(floor(c1/4)-2*floor(c1/8))}
-+ {f0+10*tper} {vdd*(floor(c1/4)-2*floor(c1/8))} {f0+10*tper+1n} {vdd*(floor(c2/4)-2*floor(c2/8))}
-+ {f0+20*tper} {vdd*(floor(c2/4)-2*floor(c2/8))} {f0+20*tper+1n} {vdd*(floor(c3/4)-2*floor(c3/8))}
-+ {f0+30*tper} {vdd*(floor(c3/4)-2*floor(c3/8))} {f0+30*tper+1n} {vdd*(floor(c4/4)-2*floor(c4/8))})
-vtrial3 trialsource3 0 pwl(0 {vdd*(floor(c0/8)-2*floor(c0/16))}
-+ {f0} {vdd*(floor(c0/8)-2*floor(c0/16))} {f0+1n} {vdd*(floor(c1/8)-2*floor(c1/16))}
-+ {f0+10*tper} {vdd*(floor(c1/8)-2*floor(c1/16))} {f0+10*tper+1n} {vdd*(floor(c2/8)-2*floor(c2/16))}
-+ {f0+20*tper} {vdd*(floor(c2/8)-2*floor(c2/16))} {f0+20*tper+1n} {vdd*(floor(c3/8)-2*floor(c3/16))}
-+ {f0+30*tper} {vdd*(floor(c3/8)-2*floor(c3/16))} {f0+30*tper+1n} {vdd*(floor(c4/8)-2*floor(c4/16))})
-vtrial4 trialsource4 0 pwl(0 {vdd*(floor(c0/16)-2*floor(c0/32))}
-+ {f0} {vdd*(floor(c0/16)-2*floor(c0/32))} {f0+1n} {vdd*(floor(c1/16)-2*floor(c1/32))}
-+ {f0+10*tper} {vdd*(floor(c1/16)-2*floor(c1/32))} {f0+10*tper+1n} {vdd*(floor(c2/16)-2*floor(c2/32))}
-+ {f0+20*tper} {vdd*(floor(c2/16)-2*floor(c2/32))} {f0+20*tper+1n} {vdd*(floor(c3/16)-2*floor(c3/32))}
-+ {f0+30*tper} {vdd*(floor(c3/16)-2*floor(c3/32))} {f0+30*tper+1n} {vdd*(floor(c4/16)-2*floor(c4/32))})
+vreset resetsource 0 pwl(0 {vdd} {r0} {vdd} {r0+1n} 0)
+vsample samplesource 0 pwl(0 0 {r0+w0} 0 {r0+w0+1n} {vdd})
+vtrial0 trialsource0 0 {vdd*(c0-2*floor(c0/2))}
+vtrial1 trialsource1 0 {vdd*(floor(c0/2)-2*floor(c0/4))}
+vtrial2 trialsource2 0 {vdd*(floor(c0/4)-2*floor(c0/8))}
+vtrial3 trialsource3 0 {vdd*(floor(c0/8)-2*floor(c0/16))}
+vtrial4 trialsource4 0 {vdd*(floor(c0/16)-2*floor(c0/32))}
 
 xbpd pdsource 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xbreset resetsource 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
@@ -98,7 +67,6 @@ let vddv = 0
 let half = 0
 let tpdv = 100e-9
 let r0v = 0
-let f0v = 0
 let sk = 0
 let tread = 0
 let tstop = 0
@@ -134,11 +102,9 @@ let tv = 0
 let ti = 0
 let ib = 0
 
-* one search from power-down: pd falls at tpd, 80 periods of start-up with reset high,
-* then one integration for each bit; each run goes from power-down to the latch of bit k
-* with the trials decided so far
+* the first trial of the search from power-down: pd falls at tpd, then 80 periods of start-up with
+* reset high and one integration of w0
 let r0v = tpdv + 80*tper
-let f0v = r0v + window + tper
 op
 let vddv = v(vdd)
 let half = 0.5*vddv
@@ -147,65 +113,26 @@ alterparam pdlevel = $&vddv
 alterparam tpd = $&tpdv
 alterparam r0 = $&r0v
 alterparam w0 = $&window
-alterparam f0 = $&f0v
-while k < 5
-  if k = 0
-    alterparam c0 = $&trial
-    let sk = r0v + window
-  else
-    let sk = f0v + (10*k - 1)*tper
-  end
-  if k = 1
-    alterparam c1 = $&trial
-  end
-  if k = 2
-    alterparam c2 = $&trial
-  end
-  if k = 3
-    alterparam c3 = $&trial
-  end
-  if k = 4
-    alterparam c4 = $&trial
-  end
-  let tread = sk + 20e-9
-  let tstop = tread + 1e-9
-  reset
-  tran 0.5n $&tstop
-  let dec = -1
-  meas tran dec find v(decision) at=$&tread
-  if dec < -0.5
-    let read_failures = read_failures + 1
-  end
-  if k = 0
-    meas tran ramp_start find v(xdut.ramp) at=$&sk
-    meas tran pd_current avg i(vsense) from=10n to=90n
-  end
+alterparam c0 = $&trial
+let sk = r0v + window
+let tread = sk + 20e-9
+let tstop = tread + 1e-9
+reset
+tran 0.5n $&tstop
+let dec = -1
+meas tran dec find v(decision) at=$&tread
+meas tran ramp_start find v(xdut.ramp) at=$&sk
+meas tran pd_current avg i(vsense) from=10n to=90n
+destroy all
 
-  * keep the bit when the ramp passed k vr, then try the next one
-  if dec < half
-    let trial = trial - step
-  end
-  let step = step/2
-  if step >= 1
-    let trial = trial + step
-  end
-  destroy all
-  let k = k + 1
-end
-let code = trial
-echo "search_code = $&code"
-let pd_ua = 1e6*pd_current
-echo "pd_current_ua = $&pd_ua"
-
-* from here every run starts enabled and settled, reset high; one integration of w0
+* from here every run starts enabled and settled, reset high, with one integration of w0. the
+* start-up error below shows the first trial's ramp within 0.1% of a settled one, so the later
+* trials of the search need not repeat the start-up
 alterparam pdlevel = 0
 let r0v = tper
 alterparam r0 = $&r0v
 
 * the ramp with the loop settled, at the first trial of the search
-let f0v = r0v + window + tper
-alterparam w0 = $&window
-alterparam f0 = $&f0v
 alterparam c0 = 16
 let sk = r0v + window
 let tstop = sk + 1e-9
@@ -218,6 +145,35 @@ let startup_error = 100*(ramp_start/ramp_settled - 1)
 echo "startup_error_pct = $&startup_error"
 let on_ua = 1e6*on_current
 echo "on_current_ua = $&on_ua"
+
+* the search, keeping a bit when the ramp passed k vr, then trying the next one
+let tread = r0v + window + 20e-9
+let tstop = tread + 1e-9
+while k < 5
+  if dec < -0.5
+    let read_failures = read_failures + 1
+  end
+  if dec < half
+    let trial = trial - step
+  end
+  let step = step/2
+  if step >= 1
+    let trial = trial + step
+  end
+  let k = k + 1
+  if k < 5
+    alterparam c0 = $&trial
+    reset
+    tran 0.5n $&tstop
+    let dec = -1
+    meas tran dec find v(decision) at=$&tread
+    destroy all
+  end
+end
+let code = trial
+echo "search_code = $&code"
+let pd_ua = 1e6*pd_current
+echo "pd_current_ua = $&pd_ua"
 
 * window at which the decision changes, at the search's code and the next one. the bisection
 * takes a 1 as a window too long, so a decision that does not rise with the window leaves both
@@ -236,9 +192,7 @@ while k < 2
   let n = 0
   while n < 12
     let mid = 0.5*(lo + hi)
-    let f0v = r0v + mid + tper
     alterparam w0 = $&mid
-    alterparam f0 = $&f0v
     let tread = r0v + mid + 20e-9
     let tstop = tread + 1e-9
     reset

@@ -44,6 +44,15 @@ Power-down current and the clock's restart
    in the same state, with and without the restart). The window now ends where the clock
    restarts, and the kit-cell bench reads 0.146 uA at tt and 0.428 uA at ff_hot.
 
+Run time of rctune_block
+   Each of the five trials of the search ran from power-down through the 80-period start-up, so
+   the search simulated about 14 us of the 20 us of a run, and the 20 samples and five corners
+   took 61 CPU minutes of the sign-off run. Only the first trial now runs from power-down, which
+   keeps the start-up and power-down figures, and the other four start with the loop settled, as
+   the threshold's bisection does. Its start-up error is within 0.003% at every corner. At tt,
+   ss_cold and ff_hot the search's code, the threshold and every other figure are the same to the
+   last printed digit, and a run takes 0.75 minutes of CPU at tt against about 2.5.
+
 Run time of filter_tran
    filter_tran held every step of its 7 us transient to 0.5 ns and took 9.2 minutes of CPU at tt
    and 8.9 at ff_hot, 1.4 of them in the code search. Only the tones need short steps.

@@ -139,3 +139,39 @@ worked through a concrete case. The table keeps the result with the test or run 
      - filter_cal runs at the five corners with the filter out of the transient, and the samples
        and the comparator fault run on rctune_block.
      - the time of each CI run
+   * - 19
+     - Two paths at code 13 over 20 fixed-seed samples at tt, with the extracted op-amp, differ by
+       up to 0.28 dB of gain and 1.54 degrees of phase from 312.5 kHz to 8.125 MHz, about 33 dB of
+       image rejection. The body mismatch of res_high_po at 1.41 um sets it.
+     - blocks the I/Q rows
+     - Every resistor of the filter and of the loop at 5.73 um, in three or more series segments.
+     - filter_ac over 20 samples at tt (cutoff, ripple, offset) and rctune_block over 20 samples
+       (cal_threshold), before and after in doc/design_notes.rst; iq_ac when the pair is built
+   * - 20
+     - The clean-clone CI run took 29 min 43 s on 8 cores. filter_cal took 13 to 15 minutes a
+       corner, filter_pd 10 to 11 and filter_tran 7 to 8, each with the register's kit cells in a
+       long transient.
+     - costs CI time
+     - filter_cal and filter_pd run the register from its RTL through d_cosim, behind the gate
+       netlist's own output drivers and with a kit flop on the decision. filter_tran keeps the kit
+       cells and runs a shorter sequence, and ``make tt`` runs its benches side by side.
+     - the time of the clean-clone CI run and of ``make tt``, with each bench's minutes in
+       doc/design_notes.rst
+   * - 26
+     - A 5 kohm resistor at 5.73 um has about 55 fF to substrate and lags about 0.14 degrees at
+       9.44 MHz as a line, but the kit lumps its capacitance at its two ends, so a single device
+       between a virtual ground and a driven output shows no lag.
+     - costs margin
+     - Each resistor is three series segments in the synthesis and the schematic, so the benches
+       see 8/9 of the lag, and each bank's lead carries the lag of the branches into it.
+     - filter_ac ripple and filter_loops at the corners and the crossings
+   * - 27
+     - Bit 4 of the code carries about 1.2 pF on ten banks and 2.4 pF on twenty, against buf_2's
+       0.149 pF in the kit's slow Liberty, so the flow sized and buffered drivers that the
+       transistor netlist does not have.
+     - costs margin
+     - The code bits are driven by buf_8 (bits 0 to 2), buf_12 and buf_16, and the flow places
+       the netlist that the benches simulate, with those drivers kept and the loads of twenty
+       banks.
+     - logic_flow (setup, hold, route) and filter_tran's code path at every corner; iq_code when
+       the pair is built
