@@ -51,11 +51,19 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# the configurations side by side, each printed whole once every run has ended
 signoff: all
+	mkdir -p build/logs
+	pids=""; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # the long single runs start at once, each in its own folder, and the short benches share the other
 # cores in one more call, because a single call starts the runs in the configuration's order
