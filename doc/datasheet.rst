@@ -179,53 +179,57 @@ finds its threshold, the fractional code at which the decision changes, by timin
      - Cutoff (MHz)
      - Periods to cal_done
    * - tt
-     - 13.36
+     - 13.37
      - 13.51
      - 13
      - 13
      - 10.11
      - 130
    * - ss_cold
-     - 28.01
-     - 27.48
+     - 27.64
+     - 27.19
      - 27
      - 28
-     - 10.19
+     - 10.13
      - 130
    * - ss_hot
-     - 4.05
-     - 4.45
+     - 3.85
+     - 4.27
      - 4
      - 4
-     - 10.02
+     - 9.96
      - 130
    * - ff_cold
-     - 27.18
-     - 26.73
-     - 26
+     - 27.47
+     - 27.06
      - 27
-     - 10.24
+     - 27
+     - 10.10
      - 130
    * - ff_hot
-     - 3.34
-     - 4.04
+     - 3.49
+     - 4.19
      - 4
      - 3
-     - 9.79
+     - 9.84
      - 130
 
 The loop's threshold should lie half a code above the 10 MHz code. The replica sees the filter's
-resistors and capacitors but not its op-amps and switches, and the 10 MHz code moves against the
-threshold by 2.6% of capacitance from ss_cold to ff_hot, mostly from the op-amps and partly from
-the replica's fixed part, which is a larger share of the bank at the low codes. The threshold at tt is set at 13.5, which balances the worst case over the
-corners, so a die between two codes reaches 2.9% at ss_cold and 2.3% at ff_hot before the
-loop's random error. Over 20 fixed-seed mismatch samples at tt the threshold moves by -0.67 to
-+0.70% of RC (0.35% sigma), from the comparator, the amplifier's offset against Vr and the
+resistors and capacitors but not its op-amps and switches, and the threshold minus the 10 MHz code
+runs from -0.45 codes at ss_cold to +0.70 codes at ff_hot. The threshold at tt is set at 13.5,
+which balances the worst case over the corners. Over 20 fixed-seed mismatch samples at tt the threshold moves by -0.25 to
++0.39% of RC (0.18% sigma), from the comparator, the amplifier's offset against Vr and the
 replica's own passives.
+
+The same calibration at the crossings of supply, temperature, passives and vcm that the five
+corners leave out (doc/corners.rst) keeps the cutoff within 9.84 to 10.15 MHz and the loaded code
+within one of the search's, as below. The search's code is the one nearest 10 MHz.
+
+.. include:: crossings_loop.rst
 
 After a calibration the cutoff follows the resistors' temperature coefficient, -0.039% per kelvin
 at -20 C to -0.065% per kelvin at 85 C in the kit's res_high_po model, whose MIM capacitors have
-no temperature term. At the five corners the loaded code leaves 0.6% (ff_cold) to 2.8% of room
+no temperature term. At the five corners the loaded code leaves 1.4% (ff_hot) to 2.6% of room
 to the edge of the 3% window, but a die between two codes may have little, so the host should
 request a calibration after the temperature has moved by 5 K. A calibration takes 3.2 us and fits
 between packets.
@@ -235,9 +239,15 @@ Power-down
 
 With pd high the bias block shunts iref to vss and pulls every op-amp's bias and CMFB line to
 vdd, which turns off the mirrors, the op-amps' tails and their CMFB, and the loop is off. The
-outputs are not driven and settle near the mixer's common mode through the filter's resistors.
-The register keeps its code and cal_done. iref is sunk to vss, so the reference that feeds it
-may stay on or sleep.
+register keeps its code and cal_done.
+
+The outputs are not driven in power-down, and the ADC should not sample them then or in the
+first 100 ns after pd falls. In filter_pd's record at tt (``signoff run signoff/boclin.toml``,
+1 pF on each output, the mixer at 0.6 V) they fall together to 1 mV within 15 ns of pd, then
+drift back to the mixer's common mode through the filter's resistors, reaching 0.57 V after 1.2 us
+and 0.579 V after 1.5 us. About 34 ns after pd falls they step together by +0.13 V and then
+-0.39 V, with 0.6 mV between them, and from 50 ns on they lie within 5 mV of their final 0.589 V.
+iref is sunk to vss, so the reference that feeds it may stay on or sleep.
 
 .. list-table::
    :header-rows: 1

@@ -447,16 +447,31 @@ Mismatch rows
    ================================  =====================  ======================
    cutoff (cutoff_mismatch)          9.89 to 10.13 MHz      10.10 to 10.12 MHz
    ripple (ripple_mismatch), worst   0.60 dB                0.58 dB
-   output offset, 3 sigma            18.6 mV                18.3 mV
+   output offset, 3 sigma            18.6 mV                14.0 mV
    loop threshold (cal_threshold)    -0.67 to +0.70% of RC  -0.25 to +0.39% of RC
    ================================  =====================  ======================
 
-   Every sample now keeps code 13, where three of the 20 went to 14 before. The loop threshold's
-   sigma fell from 0.35 to 0.18%, and its nominal value at tt is +0.037% against +0.012%. The
-   offset comes from the op-amps and did not change.
+   The after column is the sign-off run of the present design (``signoff run signoff/boclin.toml``
+   on a clean clone), the before column that of release 2. Every sample keeps code 13, where three
+   of the 20 went to 14 before. The loop threshold's sigma fell from 0.35 to 0.18%, and its nominal
+   value at tt is +0.037% against +0.012%. The offset comes from the op-amps. It read 18.3 mV on
+   the new resistors with the old code drivers, and 14.0 mV with the sized drivers, because a
+   netlist with other devices draws other mismatch for each sample.
 
 CI time
 -------
+
+Whole run
+   The clean-clone ``.ci/run`` with an empty HOME took 29 min 43 s on 8 cores at release 2. With
+   the register from its RTL in filter_cal and filter_pd, the shorter filter_tran, the search of
+   rctune_block from the settled loop and the matched resistors, it took 21 min 7 s, of which the
+   sign-off of signoff/boclin.toml took 17.5 minutes for its rows and 1.4 minutes for the planted
+   faults, and that of signoff/boclin_opamp.toml 1.5 minutes after it. The planted op-amp and
+   CMFB faults now run the loop margins at tt alone (opamp_pm_tt and cmfb_pm_tt), two runs each in
+   place of ten, which they fail at -76 and 40 degrees, and ``make signoff`` runs the two
+   configurations side by side. The run then took 19 min 55 s. The rows take about 138 CPU minutes,
+   so a machine with fewer cores would take longer. filter_tran (five runs of up to 8 minutes under
+   that load), rctune_block (25 runs) and filter_cal are the largest parts.
 
 Register from its RTL in filter_cal and filter_pd
    Both benches spent nearly all their time on the register's kit cells, about 1500 transistors

@@ -155,8 +155,8 @@ worked through a concrete case. The table keeps the result with the test or run 
      - filter_cal and filter_pd run the register from its RTL through d_cosim, behind the gate
        netlist's own output drivers and with a kit flop on the decision. filter_tran keeps the kit
        cells and runs a shorter sequence, and ``make tt`` runs its benches side by side.
-     - the time of the clean-clone CI run and of ``make tt``, with each bench's minutes in
-       doc/design_notes.rst
+     - the time of the clean-clone CI run (19 min 55 s) and of ``make tt``, with each bench's
+       minutes in doc/design_notes.rst
    * - 26
      - A 5 kohm resistor at 5.73 um has about 55 fF to substrate and lags about 0.14 degrees at
        9.44 MHz as a line, but the kit lumps its capacitance at its two ends, so a single device

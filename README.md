@@ -38,32 +38,36 @@ with the drawn op-amp and its CMFB extracted by Magic in all five integrator pos
 bias, banks, resistors and kit cells as schematics. signoff labels such a mixed run "on the
 schematic" in its table. The schematic figures come from `make schematic`, the same benches with
 the op-amp's schematic. The model figures come from `make model-records`, the filter with the
-op-amp macromodel (model/boclin_opamp.va) fitted at each corner. Each figure is the worst over
+op-amp macromodel (model/boclin_opamp.va) fitted at each corner. The schematic and model columns,
+and the tables of doc/datasheet_figures.rst, are from runs made before the resistors were widened
+to 5.73 um and the code drivers were sized for twenty banks; the extracted column is from the
+sign-off run of the present design, and doc/design_notes.rst (Matched resistors) gives how the
+widening moved the figures. Each figure is the worst over
 the five corners, with the corner where it was found. The corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -20 C, passives low), ss_hot (1.62 V, 85 C, passives high), ff_cold (1.98 V, -20 C,
 low) and ff_hot (1.98 V, 85 C, high).
 
 | Figure | Limit | Model | Schematic | Extracted | Bench |
 |---|---|---|---|---|---|
-| -3 dB cutoff | 9.7 to 10.3 MHz | 10.17 MHz (ff_hot) | 10.11 MHz (ff_hot) | 10.13 MHz (ff_hot) | filter_ac |
-| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.60 dB (ff_hot) | 0.56 dB (ss_cold) | 0.57 dB (ss_hot) | filter_ac |
-| rejection at 20 MHz | 40 dB or more | 44.0 dB (ff_hot) | 43.9 dB (ff_hot) | 44.0 dB (ff_hot) | filter_ac |
-| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB (ss_cold) | 74.4 dB (ss_cold) | 74.2 dB (ss_cold) | filter_ac |
-| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.07 to 10.14 MHz | 9.89 to 10.13 MHz | filter_ac |
-| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.54 dB | 0.60 dB | filter_ac |
-| output offset, 3 sigma of 20 samples (untrimmed) | none | | 14.4 mV | 18.6 mV | filter_ac |
-| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | | 77.4 degrees (ss_hot) | 77.1 degrees (ss_hot) | filter_loops |
-| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.0 degrees (tt) | 69.9 degrees (tt) | filter_loops |
-| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ss_hot) | 168 uVrms (ss_hot) | filter_noise |
+| -3 dB cutoff | 9.7 to 10.3 MHz | 10.17 MHz (ff_hot) | 10.11 MHz (ff_hot) | 10.19 MHz (ff_hot) | filter_ac |
+| ripple, 100 kHz to 0.8 of the cutoff | 1.0 dB or less | 0.60 dB (ff_hot) | 0.56 dB (ss_cold) | 0.58 dB (ss_hot) | filter_ac |
+| rejection at 20 MHz | 40 dB or more | 44.0 dB (ff_hot) | 43.9 dB (ff_hot) | 43.7 dB (ff_hot) | filter_ac |
+| rejection at 40 MHz (stretch) | 70 dB or more | 74.1 dB (ss_cold) | 74.4 dB (ss_cold) | 74.1 dB (ff_hot) | filter_ac |
+| cutoff, 20 mismatch samples at tt | 9.7 to 10.3 MHz | | 10.07 to 10.14 MHz | 10.10 to 10.12 MHz | filter_ac |
+| ripple, 20 mismatch samples at tt | 1.0 dB or less | | 0.54 dB | 0.58 dB | filter_ac |
+| output offset, 3 sigma of 20 samples (untrimmed) | none | | 14.4 mV | 14.0 mV | filter_ac |
+| op-amp loop phase margin, codes 0 and 31 | 55 degrees or more | | 77.4 degrees (ss_hot) | 76.4 degrees (ss_hot) | filter_loops |
+| CMFB loop phase margin, codes 0 and 31 | 55 degrees or more | | 78.0 degrees (tt) | 70.3 degrees (tt) | filter_loops |
+| input noise, 10 kHz to 10 MHz | 200 uVrms or less at 85 C | | 167 uVrms (ss_hot) | 170 uVrms (ss_hot) | filter_noise |
 | out-of-band IIP3, 20 and 41 MHz at -10 dBV | 10 dBV or more (19 stretch) | 31.4 dBV (ff_hot) | 33.9 dBV (ff_hot) | 33.6 dBV (ff_hot) | filter_iip3 |
 | power | 30 mW or less at tt | | 24.8 mW | 24.8 mW | filter_tran |
 | 20 MHz blocker against the 1 MHz tone | 40 dB or more at tt | | 43.9 dB | 44.0 dB | filter_tran |
-| gain at 1 MHz | -0.5 to 0.5 dB | | -0.17 dB (ff_cold) | -0.16 dB (ff_cold) | filter_tran |
+| gain at 1 MHz | -0.5 to 0.5 dB | | -0.17 dB (ff_cold) | -0.17 dB (ff_cold) | filter_tran |
 | output settling after the supply ramp | 5 us or less | | 0.022 us (ff_hot) | 0.024 us (ff_hot) | filter_tran |
 | code lines wrong after reset or a write | none | | 0 | 0 | filter_tran |
 | cutoff with the model against the transistors | 2 % or less | 0.32 % (ff_hot) | | | model_agree |
 | testbench failures, unknown outputs after reset | none | | | 0, 0 | logic_bench |
-| setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | | | 8.01 ns, 0.119 ns | logic_flow |
+| setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | | | 7.35 ns, 0.109 ns | logic_flow |
 | violations after detailed routing | none | | | 0 | logic_flow |
 | op-amp core area (stretch) | none | | | 16,999 um2 (74.4 by 228.5 um) | lvs |
 
@@ -74,25 +78,25 @@ corners after its window was moved off the clock's restart (doc/design_notes.rst
 
 | Figure | Limit | Extracted | Bench |
 |---|---|---|---|
-| cutoff at the code that the loop loaded | 9.7 to 10.3 MHz | 9.79 (ff_hot) to 10.24 MHz (ff_cold) | filter_cal |
-| loop's code against the code nearest 10 MHz | 1 code or less | 1 (ss_cold, ff_cold, ff_hot) | filter_cal |
+| cutoff at the code that the loop loaded | 9.7 to 10.3 MHz | 9.84 (ff_hot) to 10.13 MHz (ss_cold) | filter_cal |
+| loop's code against the code nearest 10 MHz | 1 code or less | 1 (ss_cold, ff_hot) | filter_cal |
 | clock periods from the release of rst_n to cal_done | 160 or less | 130 | filter_cal |
-| loop threshold against its design value, 20 samples at tt | 1% of RC or less | -0.67 to +0.70% | rctune_block |
-| loop threshold against its design value at tt | 1% of RC or less | +0.012% | rctune_block |
+| loop threshold against its design value, 20 samples at tt | 1% of RC or less | -0.25 to +0.39% | rctune_block |
+| loop threshold against its design value at tt | 1% of RC or less | +0.037% | rctune_block |
 | V-to-I amplifier phase margin | 55 degrees or more | 61.0 degrees (ss_cold) | rctune_block |
 | ramp after the 80-period start-up against a settled loop | 0.1% or less | 0.003% (ss_hot) | rctune_block |
 | supply current with pd high, clock stopped | 5 uA or less at tt | 0.14 uA (0.42 uA at ff_hot) | filter_pd |
-| outputs within 5 mV after pd falls | 5 us or less | 0.070 us (ff_hot) | filter_pd |
+| outputs within 5 mV after pd falls | 5 us or less | 0.071 us (ff_hot) | filter_pd |
 | code changes, cal_done or loop state wrong through power-down | none | 0 | filter_pd |
 
 The search chose code 13 at tt, 28 at ss_cold, 4 at ss_hot, 27 at ff_cold and 3 at ff_hot, and
-the loop loaded 13, 27, 4, 26 and 4.
+the loop loaded 13, 27, 4, 27 and 4.
 filter_ac and filter_noise drive the code pins of boclin_filter from the register's own code
 drivers (buf_8 on bits 0 to 2, buf_12 and buf_16), sized for the twenty banks of an I and Q pair.
-filter_tran runs the whole of boclin from a supply ramp with rst_n held low, then writes the complement of the
-chosen code and the code itself through the register, and checks the five code lines at the banks
-after each step. The outputs follow vcm through the 1 us ramp, so they are within 5 mV of their
-final level 7 to 24 ns after its end.
+filter_tran runs the whole of boclin from a supply ramp with rst_n held low, then writes the
+complement of the chosen code and the code itself through the register, and checks the five code
+lines at the banks after each step. The outputs follow vcm through the 1 us ramp, so they are
+within 5 mV of their final level 8 to 24 ns after its end.
 
 model_agree fits the macromodel at each corner from the worst-loaded integrator with the
 extracted op-amp, and runs filter_ac with the model in all five positions at the code that the
