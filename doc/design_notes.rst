@@ -99,7 +99,8 @@ Run time of the typical corner
    5 min 27 s. The target now starts filter_pd, filter_cal and filter_tran at once, each in its
    own folder under build/tt, and runs the other benches in one more call on the remaining cores
    of ``TT_JOBS`` (all of them by default). Its wall time is that of the longest single run,
-   filter_tran's.
+   filter_tran's, and it took 5 min 24 s on 8 cores of an otherwise idle machine, 24 s over the
+   5 minutes aimed at. A shorter filter_tran is the only lever left there.
 
 Circuits
 --------
