@@ -52,17 +52,14 @@ test: all
 	$(MAKE) signoff
 
 # the configurations side by side, each printed whole once every run has ended
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	mkdir -p build/logs
-	pids=""; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	pids=""; for config in $(CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  cat build/logs/$$(basename $$config .toml).log; \
-	done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 # the long single runs start at once, each in its own folder, and the short benches share the other

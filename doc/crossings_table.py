@@ -63,7 +63,7 @@ def read_values(paths):
 
 
 def codes_left(values, corners):
-    """The search's code and the codes it leaves below and above, at each corner that has one."""
+    """Codes between the search's code and the nearer end of the bank, at each corner that has one."""
     left = {}
     for corner in corners:
         code = values.get(("code", "", corner))
