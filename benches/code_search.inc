@@ -13,11 +13,16 @@ let search_fb = 0
 let search_ga = 0
 let search_gb = 0
 let search_fc = 0
+let set_code = 0
+let set_bit = 0
+let set_rest = 0
+let set_level = 0
 
 * bisection, cutoff falls as the code rises
 while search_lo < search_hi
   let search_code = floor((search_lo + search_hi)/2)
-  alterparam code = $&search_code
+  let set_code = search_code
+  .include benches/set_code.inc
   .include benches/cutoff.inc
   if search_fc > 1e7
     let search_lo = search_code + 1
@@ -28,16 +33,18 @@ end
 
 * nearer of the two codes around 10 mhz
 let search_code = search_lo
-alterparam code = $&search_code
+let set_code = search_code
+.include benches/set_code.inc
 .include benches/cutoff.inc
 if search_code > 0
   let search_keep = search_fc
   let search_code = search_lo - 1
-  alterparam code = $&search_code
+  let set_code = search_code
+  .include benches/set_code.inc
   .include benches/cutoff.inc
   if abs(ln(search_keep/1e7)) < abs(ln(search_fc/1e7))
     let search_code = search_lo
   end
 end
-alterparam code = $&search_code
-reset
+let set_code = search_code
+.include benches/set_code.inc

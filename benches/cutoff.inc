@@ -1,5 +1,4 @@
 * -3 db frequency of the present code into search_fc
-reset
 ac dec 40 1e4 1e8
 let search_db = db(v(outp) - v(outn))
 let search_ref = search_db[0] - 3

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from benches.figures import read_figures
+from benches.figures import FIGURE, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "failed!", "unable to open",
@@ -37,6 +37,14 @@ def replace_search(deck, text):
     return deck.replace(SEARCH, text)
 
 
+def set_param(deck, name, value):
+    """A deck's one .param line of name given a new value."""
+    pattern = re.compile(rf"(?m)^\.param {name}=\S+$")
+    if len(pattern.findall(deck)) != 1:
+        raise RunError(f"the deck has no single line .param {name}=")
+    return pattern.sub(f".param {name}={value}", deck)
+
+
 def root_files(body, folder):
     """Each "$ROOT/path" of a deck linked into its run folder, since ngspice lowers the case of a
     model's strings and the deck changes folder before its analyses."""
@@ -66,7 +74,9 @@ def run_deck(name, title, body, run, cells, folder=None):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURES)]
+    problems = [line for line in log.splitlines()
+                if not FIGURE.match(line.strip()) and not line.startswith("Current directory:")
+                and any(word in line.lower() for word in FAILURES)]
     if result.returncode != 0 or problems:
         raise RunError(f"{name}: ngspice failed: {(problems or [f'exit {result.returncode}'])[0].strip()}")
     try:

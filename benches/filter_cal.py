@@ -14,8 +14,8 @@ if search_lo > 0
   let exact_code = search_lo - 1 + ln(search_fc/1e7)/ln(search_fc/search_keep)
 end
 echo "exact_code = $&exact_code"
-alterparam code = {code}
-reset"""
+let set_code = {code}
+.include benches/set_code.inc"""
 
 
 def loop_code(figures):

@@ -13,7 +13,8 @@ riref vdd iref 1meg
 cadcp outp 0 1p
 cadcn outn 0 1p
 
-* the register's own code drivers
+* the register's own code drivers, whose sources the code search alters
+.csparam code_high={vdd}
 vcode0 codesource0 0 {vdd*(code-2*floor(code/2))}
 vcode1 codesource1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2 codesource2 0 {vdd*(floor(code/4)-2*floor(code/8))}

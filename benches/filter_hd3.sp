@@ -22,6 +22,8 @@ xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0 boclin_fi
 set num_threads=1
 save outp outn sp sn
 let level = 0
+let half = 0
+let minus_half = 0
 .include benches/code_search.inc
 echo "code = $&search_code"
 
@@ -29,8 +31,10 @@ echo "code = $&search_code"
 ac lin 1 1e6 1e6
 let level = peak_value/mag(v(outp) - v(outn))
 echo "tone_v = $&level"
-alterparam tone = $&level
-reset
+let half = level/2
+let minus_half = -level/2
+alter @vtonep[sin] = [ 0 $&half 1meg ]
+alter @vtonen[sin] = [ 0 $&minus_half 1meg ]
 
 * 2 us to settle, then two whole periods of the tone
 tran 0.5n 4u 0 0.5n

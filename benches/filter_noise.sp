@@ -21,7 +21,8 @@ save outp outn
 .include benches/code_search.inc
 echo "code = $&search_code"
 
-* integrated over the band by .noise itself
+* integrated over the band by .noise itself, with every vector, since the search saved only two
+save all
 noise v(outp,outn) vin dec 40 1e4 1e7
 let noise_uvrms = 1e6*inoise_total
 echo "noise_uvrms = $&noise_uvrms"

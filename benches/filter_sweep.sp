@@ -24,7 +24,8 @@ setplot const
 let sweep_code = 0
 let sweep_mhz = 0
 while sweep_code < 32
-  alterparam code = $&sweep_code
+  let set_code = sweep_code
+  .include benches/set_code.inc
   .include benches/cutoff.inc
   let sweep_mhz = search_fc/1e6
   echo "cutoff_mhz_$&sweep_code = $&sweep_mhz"

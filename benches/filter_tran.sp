@@ -1,8 +1,8 @@
 filter_tran: boclin from power-up, a code write, then a wanted tone and a blocker
 .include cells/boclin.spice
 
+* the code written, which benches/filter_tran.py sets to that of filter_ac's search
 .param code=12
-.param rforce=1
 .param tone=0.2
 
 * the outputs stay quiet for 5.6 us after the ramp (to 6.6 us), longer than the powerup row allows,
@@ -13,18 +13,18 @@ filter_tran: boclin from power-up, a code write, then a wanted tone and a blocke
 * grow to 50 ns in the quiet window
 .option trtol=0.03
 
-* supply, references and adc
-vsup vsupply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* supply, references and adc, all from zero, so the transient starts from a circuit with no power
+vsup vsupply 0 pwl(0 0 {tramp} {vdd})
 rsup vsupply vdd 1
-vvcm vcmsource 0 dc 0.6 pwl(0 0 {tramp} 0.6)
+vvcm vcmsource 0 pwl(0 0 {tramp} 0.6)
 rvcm vcmsource vcm 500
-iiref vdd iref dc 20u pwl(0 0 {tramp} 20u)
+iiref vdd iref pwl(0 0 {tramp} 20u)
 riref vdd iref 1meg
 cadcp outp 0 1p
 cadcn outn 0 1p
 
 * mixer, wanted tone and blocker, 200 ohm per side
-vmixcm mixcm 0 dc 0.6 pwl(0 0 {tramp} 0.6)
+vmixcm mixcm 0 pwl(0 0 {tramp} 0.6)
 vwantp wantp mixcm dc 0 ac 0.5 sin(0 {tone/2} 1meg {ttone})
 vblockp sp wantp sin(0 {tone/2} 20meg {ttone})
 vwantn wantn mixcm dc 0 ac 0.5 180 sin(0 {-tone/2} 1meg {ttone})
@@ -71,20 +71,8 @@ cout3 code_out3 0 20f
 cout4 code_out4 0 20f
 cdone cal_done 0 20f
 
-* code search only: the register has no operating point, so the search holds the code lines
-* through 1 ohm, and the transient opens these resistors to 1e12 ohm
-vforce0 force0 0 {vdd*(code-2*floor(code/2))}
-vforce1 force1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vforce2 force2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vforce3 force3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vforce4 force4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-rforce0 force0 xdut.code0 {rforce}
-rforce1 force1 xdut.code1 {rforce}
-rforce2 force2 xdut.code2 {rforce}
-rforce3 force3 xdut.code3 {rforce}
-rforce4 force4 xdut.code4 {rforce}
-
 .csparam vdd_value={vdd}
+.csparam written={code}
 .csparam trelease={trelease}
 .csparam twrite={twrite}
 .csparam twrite2={twrite2}
@@ -94,12 +82,6 @@ rforce4 force4 xdut.code4 {rforce}
 .control
 set num_threads=1
 save v(outp) v(outn) v(sp) v(sn) i(vsup) v(xdut.xfilter.line0) v(xdut.xfilter.line1) v(xdut.xfilter.line2) v(xdut.xfilter.line3) v(xdut.xfilter.line4)
-.include benches/code_search.inc
-
-echo "code = $&search_code"
-
-alterparam rforce=1e12
-reset
 tran 0.5n $&tstop 0 50n
 
 * code lines at the banks after reset and after each write
@@ -125,8 +107,9 @@ meas tran second4 find v(xdut.xfilter.line4) at=$&after_second
 let reset_code = 1*(reset0 gt vhalf) + 2*(reset1 gt vhalf) + 4*(reset2 gt vhalf) + 8*(reset3 gt vhalf) + 16*(reset4 gt vhalf)
 let first_code = 1*(first0 gt vhalf) + 2*(first1 gt vhalf) + 4*(first2 gt vhalf) + 8*(first3 gt vhalf) + 16*(first4 gt vhalf)
 let second_code = 1*(second0 gt vhalf) + 2*(second1 gt vhalf) + 4*(second2 gt vhalf) + 8*(second3 gt vhalf) + 16*(second4 gt vhalf)
-let complement = 31 - search_code
-let code_errors = (reset_code ne 12) + (first_code ne complement) + (second_code ne search_code)
+let complement = 31 - written
+let code_errors = (reset_code ne 12) + (first_code ne complement) + (second_code ne written)
+echo "code = $&written"
 echo "code_reset = $&reset_code"
 echo "code_first = $&first_code"
 echo "code_written = $&second_code"

@@ -173,7 +173,7 @@ def wake(arguments):
     return {"wake_us": later_settling(time, record, arguments.wake, arguments) * 1e6}
 
 
-def main(argv=None):
+def parser():
     parser = argparse.ArgumentParser()
     modes = parser.add_subparsers(dest="mode", required=True)
 
@@ -212,13 +212,22 @@ def main(argv=None):
     power_down.add_argument("--level", type=float, required=True)
     power_down.add_argument("--offset", type=float, default=50e-3)
 
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def figures(argv):
+    """The figures of one mode, from its command line."""
+    arguments = parser().parse_args(argv)
+    return {"iip3": iip3, "hd3": hd3, "tran": tran, "wake": wake}[arguments.mode](arguments)
+
+
+def main(argv=None):
     try:
-        figures = {"iip3": iip3, "hd3": hd3, "tran": tran, "wake": wake}[arguments.mode](arguments)
+        found = figures(argv)
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
 

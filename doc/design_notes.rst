@@ -19,8 +19,10 @@ Shared control code
 
 Register in the code search
    The tuning register has no meaningful operating point, so filter_tran could not search the
-   code through it. During the search the five code lines inside boclin are held through 1 ohm,
-   and the transient opens these resistors to 1e12 ohm before the register is reset and written.
+   code through it. During the search the five code lines inside boclin were held through 1 ohm,
+   and the transient opened these resistors to 1e12 ohm before the register was reset and written.
+   Each operating point still took 8 to 17 s, so filter_tran now searches on the filter alone
+   (CI time, below).
 
 Comparisons in control lines
    A ``let`` with ``>`` stopped with "ambiguous output redirect", because the control language
@@ -473,6 +475,26 @@ Whole run
    configurations side by side. The run then took 19 min 55 s. The rows take about 138 CPU minutes,
    so a machine with fewer cores would take longer. filter_tran (five runs of up to 8 minutes under
    that load), rctune_block (25 runs) and filter_cal are the largest parts.
+
+Code search without a reload
+   ``alterparam`` takes effect only through ``reset``, which parses the whole netlist again, and
+   the search did that up to eight times a run. The search now sets each code by ``alter`` on the
+   five sources ahead of the code drivers (benches/set_code.inc). filter_ac took 21 s of CPU at tt
+   against 27, with the same code and figures to the last digit. The decks now keep their save
+   lists after the search, which ``reset`` used to drop, so filter_noise saves every vector before
+   ``.noise`` (it read nothing at first), and filter_hd3 sets its tone with ``alter`` too, since a
+   ``reset`` would put the code back to the deck's default.
+
+filter_tran's search on the filter
+   filter_tran searched through boclin with the register's kit cells, and its eight operating
+   points took 253 s at tt, most of the run. benches/filter_tran.py now runs filter_ac's deck on
+   the filter for the code (15 s), then boclin's transient with that code written. The transient's
+   sources start from zero at t = 0, where the search's DC values had started it from a powered
+   circuit, which changes neither its steps (3513 accepted) nor its figures: at tt the codes,
+   power (24.756 mW) and settling (0.0140 us) are the same, gain -0.0187 against -0.0189 dB and
+   selectivity 44.008 against 44.007 dB. The transient alone took 190 to 305 s of CPU at tt in
+   runs of the same deck, as the machine's other load changed, so CPU minutes here carry about
+   that spread.
 
 Register from its RTL in filter_cal and filter_pd
    Both benches spent nearly all their time on the register's kit cells, about 1500 transistors

@@ -68,7 +68,7 @@ worked through a concrete case. The table keeps the result with the test or run 
        13 as 22) or an ignored write still passes gain and selectivity, and a fixed code 13
        never shows the whole circuit tuned at the other corners.
      - costs a row
-     - filter_tran runs the same code search as filter_ac on its own circuit, writes the
+     - filter_tran runs filter_ac's code search on the filter, writes the
        complement of the code it finds and then the code itself, and compares the five code
        lines with 12 after reset and with each written code.
      - filter_tran, row code_path at every corner

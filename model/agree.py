@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches.decks import ROOT, RunError, deck_body, environment, needed, replace_search, run_deck
+from benches.decks import ROOT, RunError, deck_body, environment, needed, replace_search, run_deck, set_param
 from benches.figures import read_figures
 from model import fit
 
@@ -62,7 +62,7 @@ def block_fit(run):
 
 def search_removed(deck, code):
     """filter_ac's body at a fixed code in place of its search."""
-    return replace_search(deck, f"let search_code = {code}\nalterparam code = {code}\nreset")
+    return replace_search(set_param(deck, "code", code), f"let search_code = {code}")
 
 
 def filter_cutoffs(run, parameters):

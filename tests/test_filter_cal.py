@@ -45,6 +45,6 @@ def test_missing_filter_figure_fails(name):
 def test_search_kept_and_loop_code_set():
     deck = "x\n.include benches/code_search.inc\necho \"code = $&search_code\"\n"
     body = replace_search(deck, filter_cal.after_search(9))
-    assert body.index(".include benches/code_search.inc") < body.index("alterparam code = 9") < body.index("echo \"code")
+    assert body.index(".include benches/code_search.inc") < body.index("let set_code = 9") < body.index("echo \"code")
     with pytest.raises(RunError):
         replace_search("x\n", filter_cal.after_search(9))

@@ -129,7 +129,10 @@ def test_model_card_replaces_only_the_opamp():
 
 
 def test_search_is_replaced_once():
-    deck = "x\n.include benches/code_search.inc\ny\n"
-    assert "alterparam code = 7" in agree.search_removed(deck, 7)
+    deck = "x\n.param code=12\n.include benches/code_search.inc\ny\n"
+    body = agree.search_removed(deck, 7)
+    assert ".param code=7\n" in body and "let search_code = 7" in body and "code_search" not in body
     with pytest.raises(agree.RunError):
-        agree.search_removed("x\n", 7)
+        agree.search_removed("x\n.param code=12\n", 7)
+    with pytest.raises(agree.RunError):
+        agree.search_removed("x\n.include benches/code_search.inc\n", 7)

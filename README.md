@@ -93,8 +93,9 @@ The search chose code 13 at tt, 28 at ss_cold, 4 at ss_hot, 27 at ff_cold and 3 
 the loop loaded 13, 27, 4, 27 and 4.
 filter_ac and filter_noise drive the code pins of boclin_filter from the register's own code
 drivers (buf_8 on bits 0 to 2, buf_12 and buf_16), sized for the twenty banks of an I and Q pair.
-filter_tran runs the whole of boclin from a supply ramp with rst_n held low, then writes the
-complement of the chosen code and the code itself through the register, and checks the five code
+filter_tran runs filter_ac's search on the filter first, then the whole of boclin from a supply
+ramp with rst_n held low, and writes the complement of the chosen code and the code itself through
+the register, and checks the five code
 lines at the banks after each step. The outputs follow vcm through the 1 us ramp, so they are
 within 5 mV of their final level 8 to 24 ns after its end.
 
