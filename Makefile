@@ -64,8 +64,8 @@ signoff: all
 
 # the long single runs start at once, each in its own folder, and the short benches share the other
 # cores in one more call, because a single call starts the runs in the configuration's order
-TT_LONG = filter_pd filter_cal filter_tran
-TT_SHORT = filter_ac filter_iip3 filter_loops filter_noise
+TT_LONG = filter_pd filter_cal filter_tran cal_reference
+TT_SHORT = filter_ac filter_iip3 filter_loops filter_noise refcheck_dc
 TT_JOBS ?= $(shell nproc)
 TT_SHORT_JOBS = $(shell echo $$(( $(TT_JOBS) > $(words $(TT_LONG)) + 1 ? $(TT_JOBS) - $(words $(TT_LONG)) : 1 )))
 .PHONY: tt-short $(TT_LONG:%=tt-%)
@@ -93,7 +93,7 @@ CROSSINGS_extracted = the extracted op-amp and CMFB (parallel fingers merged) wi
 CROSSINGS_schematic = every block from its schematic
 LOOP_ROWS = code,exact_code,threshold_code,loaded_code,cal_cutoff
 crossings: all
-	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac rctune_block filter_cal \
+	status=0; signoff sim benches/crossings.toml filter_ac filter_loops opamp_block bias_dc capbank_ac rctune_block refcheck_dc filter_cal \
 	  --out build/crossings/$(CROSSINGS_NETLIST) $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/$(CROSSINGS_NETLIST)/spec/values.csv \
 	  --run "make crossings CROSSINGS_NETLIST=$(CROSSINGS_NETLIST)" --netlist "$(CROSSINGS_$(CROSSINGS_NETLIST))" \

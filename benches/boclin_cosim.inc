@@ -8,10 +8,11 @@
 * boclin_control with the register from its rtl; each line as in cells/boclin_control.spice
 .subckt boclin_control_cosim iref clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 cal pd code0 code1 code2 code3 code4
 + code_out0 code_out1 code_out2 code_out3 code_out4 cal_done vdd vss
-xtune clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 cal pd held code0 code1 code2 code3 code4
+xtune clk rst_n wr wdata0 wdata1 wdata2 wdata3 wdata4 cal pd held ref_ok code0 code1 code2 code3 code4
 + code_out0 code_out1 code_out2 code_out3 code_out4 cal_done trial0 trial1 trial2 trial3 trial4 ramp_reset sample
 + loop_pd vdd vss boclin_tune_cosim
 xloop iref trial0 trial1 trial2 trial3 trial4 ramp_reset sample decision loop_pd vdd vss boclin_rctune
+xrefcheck iref loop_pd ref_ok vdd vss boclin_refcheck
 
 * the decision loads a kit flop, as it loads kit gates in the gate netlist. The flop takes it on
 * the falling edge, half a period after sample rose, so that the rtl has it before the rising
@@ -28,6 +29,7 @@ cw_ramp_reset ramp_reset vss 20f
 cw_sample sample vss 20f
 cw_decision decision vss 20f
 cw_loop_pd loop_pd vss 20f
+cw_ref_ok ref_ok vss 20f
 .ends boclin_control_cosim
 
 * boclin with that control; each line as in cells/boclin.spice

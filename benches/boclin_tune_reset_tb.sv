@@ -9,6 +9,7 @@ module boclin_tune_reset_tb;
   logic       cal;
   logic       pd;
   logic       decision;
+  logic       ref_ok;
   logic [4:0] code;
   logic [4:0] code_out;
   logic       cal_done;
@@ -17,8 +18,8 @@ module boclin_tune_reset_tb;
   logic       sample;
   logic       loop_pd;
 
-  boclin_tune dut (.clk, .rst_n, .wr, .wdata, .cal, .pd, .decision, .code, .code_out, .cal_done, .trial,
-                   .ramp_reset, .sample, .loop_pd);
+  boclin_tune dut (.clk, .rst_n, .wr, .wdata, .cal, .pd, .decision, .ref_ok, .code, .code_out, .cal_done,
+                   .trial, .ramp_reset, .sample, .loop_pd);
 
   // x or z output bits, summed over the samples
   int unknown_outputs = 0;
@@ -66,6 +67,7 @@ module boclin_tune_reset_tb;
     cal = 1'b0;
     pd = 1'b0;
     decision = 1'b0;
+    ref_ok = 1'b1;
     #2 rst_n = 1'b1;
     clock_cycle();
     wr = 1'b1;
@@ -80,6 +82,7 @@ module boclin_tune_reset_tb;
     cal = 1'bx;
     pd = 1'bx;
     decision = 1'bx;
+    ref_ok = 1'bx;
     #2 rst_n = 1'b0;
     sample_window("reset during a search, inputs unknown");
 

@@ -9,16 +9,18 @@ module boclin_tune_tb;
   localparam real PERIOD = 25.0;
   localparam int SEED = 1729;
   localparam int DECK_SEED = 271;
-  localparam int CYCLE_BOUND = 25000;
+  localparam int CYCLE_BOUND = 45000;
   localparam int STEP_BOUND = 400;
   localparam int REPORTED = 10;
 
   // events placed in every phase of a search, and the phases: start-up, then reset, integration
-  // and latch of each bit
-  localparam int PD = 0, WRITE = 1, RESET = 2, CAL = 3, WRITE_CAL = 4;
-  localparam int KINDS = 5;
+  // and latch of each bit. A late reference arrives where a search begun by the request would be.
+  localparam int PD = 0, WRITE = 1, RESET = 2, CAL = 3, WRITE_CAL = 4, REF_LOSS = 5, REF_LATE = 6;
+  localparam int KINDS = 7;
   localparam int BINS = 16;
   localparam int PD_VARIANTS = 6;
+  localparam int WAITING_EVENTS = 4;
+  localparam int CALIBRATION = STARTUP + 5 * BIT_PERIODS;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -27,6 +29,8 @@ module boclin_tune_tb;
   logic       cal;
   logic       pd;
   logic       decision;
+  logic       ref_ok;
+  bit         reference = 1'b1;
   logic [4:0] code;
   logic [4:0] code_out;
   logic       cal_done;
@@ -35,8 +39,8 @@ module boclin_tune_tb;
   logic       sample;
   logic       loop_pd;
 
-  boclin_tune dut (.clk, .rst_n, .wr, .wdata, .cal, .pd, .decision, .code, .code_out, .cal_done, .trial,
-                   .ramp_reset, .sample, .loop_pd);
+  boclin_tune dut (.clk, .rst_n, .wr, .wdata, .cal, .pd, .decision, .ref_ok, .code, .code_out, .cal_done,
+                   .trial, .ramp_reset, .sample, .loop_pd);
 
   // 40 MHz reference on a 12.5 ns grid, stopped while clock_on is low
   bit clock_on = 1'b1;
@@ -73,7 +77,9 @@ module boclin_tune_tb;
   logic       ref_ramp_reset;
   logic       ref_sample;
   logic       ref_loop_pd;
+  bit         ref_check = 1'b0;
   int loads = 0;
+  int restarts = 0;
   bit [31:0] codes_loaded = '0;
 
   // dealt while the search is idle, from a shuffled deck of all 33 values
@@ -113,11 +119,15 @@ module boclin_tune_tb;
   endtask
 
   task automatic ref_edge;
-    bit rise, load;
+    bit rise, load, valid;
     int index;
     rise = cal === 1'b1 && ref_cal_last === 1'b0;
     ref_cal_last = cal;
     load = 1'b0;
+
+    // the reference check as the last edge found it, and as the loop's detector gives it now
+    valid = ref_check;
+    ref_check = !pd && step >= 0 && reference;
 
     if (pd)
       step = -1;
@@ -131,6 +141,10 @@ module boclin_tune_tb;
         step = 0;
         result = '0;
       end
+    end else if (!valid) begin
+      step = 0;
+      result = '0;
+      restarts++;
     end else if (step >= STARTUP && (step - STARTUP) % BIT_PERIODS == WINDOW) begin
       index = (step - STARTUP) / BIT_PERIODS;
       if ((result | (5'b10000 >> index)) < x)
@@ -170,30 +184,38 @@ module boclin_tune_tb;
     ref_cal_done = 1'b0;
     ref_pending = 1'b1;
     ref_cal_last = 1'b0;
+    ref_check = 1'b0;
     step = -1;
     ref_outputs();
   end
 
   always @(posedge pd) begin
+    ref_check = 1'b0;
     step = -1;
     ref_outputs();
   end
 
   // behavioural loop, sampled in the middle of each period; a decision follows the protocol only
-  // when the loop was on for STARTUP periods before the release, the trial was held from its reset
-  // period through the latch and the window was WINDOW periods, and is the wrong one otherwise
+  // when the loop was on with its reference for STARTUP periods before the release, the trial was
+  // held from its reset period through the latch, the window was WINDOW periods and the reference
+  // stayed, and is the wrong one otherwise
   logic latched = 1'b0;
   bit powered_down = 1'b1;
   bit sample_high = 1'b0;
   int warm = 0;
+  int reference_warm = 0;
   int resets = 0;
   int ramp = -1;
   bit settled = 1'b0;
   logic [4:0] held;
   int latches = 0;
   int broken = 0;
+  bit [4:0] lost_latch = '0;
 
   assign decision = latched & ~loop_pd & ~pd;
+
+  // the detector reads no reference while the loop is off
+  assign ref_ok = reference & ~loop_pd & ~pd;
 
   always @(posedge loop_pd or posedge pd) begin
     latched = 1'b0;
@@ -206,6 +228,7 @@ module boclin_tune_tb;
     sample_high = sample === 1'b1;
     if (loop_pd !== 1'b0 || pd !== 1'b0 || powered_down) begin
       warm = 0;
+      reference_warm = 0;
       resets = 0;
       ramp = -1;
       settled = 1'b0;
@@ -213,13 +236,18 @@ module boclin_tune_tb;
     end
     if (loop_pd === 1'b0 && pd === 1'b0) begin
       warm++;
+      reference_warm = reference ? reference_warm + 1 : 0;
 
       // comparator latch on the edge that opened this period
       if (rising) begin
-        good = settled && ramp == WINDOW && ramp_reset === 1'b0 && trial === held;
+        good = settled && reference_warm > 0 && ramp == WINDOW && ramp_reset === 1'b0 && trial === held;
         latched = good ? trial < x : !(trial < x);
         latches++;
         broken += !good;
+        if (reference_warm == 0)
+          for (int bit_index = 0; bit_index < 5; bit_index++)
+            if (trial[bit_index] && (trial & ((5'b1 << bit_index) - 5'b1)) == '0)
+              lost_latch[bit_index] = 1'b1;
       end
 
       // replica ramp
@@ -229,10 +257,10 @@ module boclin_tune_tb;
         ramp = 0;
         settled = 1'b0;
       end else if (ramp == 0) begin
-        settled = warm - 1 >= STARTUP && resets >= 1 && trial === held;
+        settled = warm - 1 >= STARTUP && reference_warm - 1 >= STARTUP && resets >= 1 && trial === held;
         ramp = 1;
       end else if (ramp > 0) begin
-        settled = settled && trial === held;
+        settled = settled && reference_warm > 0 && trial === held;
         ramp++;
       end
     end
@@ -284,6 +312,9 @@ module boclin_tune_tb;
   int writes = 0;
   int power_downs = 0;
   int reset_pulses = 0;
+  int losses = 0;
+  int arrivals = 0;
+  bit [WAITING_EVENTS-1:0] waiting = '0;
 
   function automatic int draw(input int range);
     return $unsigned($random(seed)) % range;
@@ -323,6 +354,13 @@ module boclin_tune_tb;
       1: return STARTUP + BIT_PERIODS * index + draw(WINDOW);
       default: return STARTUP + BIT_PERIODS * index + WINDOW;
     endcase
+  endfunction
+
+  // a loss in the last period of a window, so that the latch takes a ramp without its reference
+  function automatic int loss_step(input int bin);
+    if (bin > 0 && (bin - 1) % 3 == 1)
+      return STARTUP + BIT_PERIODS * ((bin - 1) / 3) + WINDOW - 1;
+    return target_step(bin);
   endfunction
 
   task automatic next_write(output logic [4:0] value);
@@ -435,22 +473,62 @@ module boclin_tune_tb;
       #(off_edge()) pd = 1'b0;
   endtask
 
+  // the reference gone for a few periods, or for longer than a whole calibration
+  task automatic reference_gap;
+    #(off_edge()) reference = 1'b0;
+    losses++;
+    periods(draw(2) ? 1 + draw(4) : CALIBRATION + draw(40));
+    #(off_edge()) reference = 1'b1;
+  endtask
+
+  // a request while the reference is missing, a request, write, pd or reset while it stays missing,
+  // and its arrival where the search would be in the given phase or a whole calibration later
+  task automatic late_reference(input int bin);
+    int delay, early, happening;
+    #(off_edge()) reference = 1'b0;
+    periods(1 + draw(3));
+    strobe(1'b0, 1'b1, 1);
+    delay = target_step(bin) + (draw(3) == 0 ? CALIBRATION : 0);
+    covered[REF_LATE][bin] = 1'b1;
+
+    happening = draw(WAITING_EVENTS + 2);
+    early = draw(delay + 1);
+    periods(early);
+    if (happening < WAITING_EVENTS)
+      waiting[happening] = 1'b1;
+    case (happening)
+      0: strobe(1'b0, 1'b1, 1 + draw(3));
+      1: strobe(1'b1, 1'b0, 1);
+      2: power_down(0);
+      3: reset_pulse(1 + draw(3));
+      default: ;
+    endcase
+    periods(delay - early);
+    #(off_edge()) reference = 1'b1;
+    arrivals++;
+  endtask
+
   // start a search, then place one event in the given phase of it
   task automatic scenario(input int kind, input int bin);
     int target;
     wait_idle();
-    strobe(1'b0, 1'b1, 1);
-    target = target_step(bin);
-    wait_step(target);
-    if (bin_of(step) >= 0)
-      covered[kind][bin_of(step)] = 1'b1;
-    case (kind)
-      PD: power_down(bin % PD_VARIANTS);
-      WRITE: strobe(1'b1, 1'b0, 1);
-      RESET: reset_pulse(1 + draw(3));
-      CAL: strobe(1'b0, 1'b1, 1 + draw(3));
-      default: strobe(1'b1, 1'b1, 1 + draw(3));
-    endcase
+    if (kind == REF_LATE)
+      late_reference(bin);
+    else begin
+      strobe(1'b0, 1'b1, 1);
+      target = kind == REF_LOSS ? loss_step(bin) : target_step(bin);
+      wait_step(target);
+      if (bin_of(step) >= 0)
+        covered[kind][bin_of(step)] = 1'b1;
+      case (kind)
+        PD: power_down(bin % PD_VARIANTS);
+        WRITE: strobe(1'b1, 1'b0, 1);
+        RESET: reset_pulse(1 + draw(3));
+        CAL: strobe(1'b0, 1'b1, 1 + draw(3));
+        REF_LOSS: reference_gap();
+        default: strobe(1'b1, 1'b1, 1 + draw(3));
+      endcase
+    end
 
     // let the search that follows run whole, then a host write while idle
     wait_idle();
@@ -463,9 +541,11 @@ module boclin_tune_tb;
     for (int kind = 0; kind < KINDS; kind++)
       covered[kind] = '0;
 
-    // power-up under pd, rst_n released while pd is high, then a calibration after pd falls
+    // power-up under pd with the reference still off, rst_n released while pd is high, then a
+    // calibration after pd falls that waits for the reference
     #3 rst_n = 1'b0;
     pd = 1'b1;
+    reference = 1'b0;
     wr = 1'b0;
     wdata = '0;
     cal = 1'b0;
@@ -474,6 +554,9 @@ module boclin_tune_tb;
     #(off_edge()) rst_n = 1'b1;
     periods(20);
     #(off_edge()) pd = 1'b0;
+    periods(CALIBRATION + 20);
+    #(off_edge()) reference = 1'b1;
+    arrivals++;
     wait_idle();
 
     for (int kind = 0; kind < KINDS; kind++)
@@ -487,8 +570,20 @@ module boclin_tune_tb;
         if (!covered[kind][bin]) begin
           failures++;
           $display("%s never met in %s", kind == PD ? "pd" : kind == WRITE ? "write" : kind == RESET ? "reset" :
-                   kind == CAL ? "cal" : "write with cal", bin_name(bin));
+                   kind == CAL ? "cal" : kind == WRITE_CAL ? "write with cal" : kind == REF_LOSS ? "reference loss" :
+                   "late reference", bin_name(bin));
         end
+    for (int bit_index = 0; bit_index < 5; bit_index++)
+      if (!lost_latch[bit_index]) begin
+        failures++;
+        $display("no latch of bit %0d without its reference", bit_index);
+      end
+    for (int happening = 0; happening < WAITING_EVENTS; happening++)
+      if (!waiting[happening]) begin
+        failures++;
+        $display("%s never met while the reference was missing",
+                 happening == 0 ? "cal" : happening == 1 ? "write" : happening == 2 ? "pd" : "reset");
+      end
     for (int variant = 0; variant < PD_VARIANTS; variant++)
       if (!variants[variant]) begin
         failures++;
@@ -510,8 +605,8 @@ module boclin_tune_tb;
         $display("output bit %0d (%s) did not toggle both ways", index, show(19'b1 << index));
       end
 
-    $display("%0d cycles, %0d calibrations loaded, %0d writes, %0d resets, %0d power-downs, %0d latches, %0d broken, %0d samples",
-             cycles, loads, writes, reset_pulses, power_downs, latches, broken, samples);
+    $display("%0d cycles, %0d calibrations loaded, %0d writes, %0d resets, %0d power-downs, %0d reference losses, %0d late references, %0d restarts without reference, %0d latches, %0d broken, %0d samples",
+             cycles, loads, writes, reset_pulses, power_downs, losses, arrivals, restarts, latches, broken, samples);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -25,6 +25,7 @@ COLUMNS = [
     ("threshold_code", "", "loop threshold (code)"),
     ("rctune_pm", "", "loop amplifier margin (deg)"),
     ("rctune_startup", "", "loop start-up error (%)"),
+    ("ref_threshold", "", "reference check threshold (uA)"),
     ("exact_code", "", "10 MHz code"),
     ("loaded_code", "", "loop's code"),
     ("cal_code", "", "loop's code against the search's"),

@@ -351,6 +351,38 @@ Power-down current
    it drew 6.4 uA one microsecond after pd and 0.24 uA after 30 us. The bias block now pulls the
    five CMFB lines to vdd too, which gives 0.5 uA one microsecond after pd.
 
+Calibration without a reference
+   A calibration starts on the release of rst_n, and the chip's reference may come up later. With
+   iref switched on after the MSB trial the loop loaded 12 at tt, and with no iref it loaded 15
+   (about 4% low), 29 at ss_cold and 20 at ff_hot, where 3 or 4 is right. Each search ran whole,
+   so cal_done rose on each of these codes. boclin_refcheck now compares a copy of one finger of
+   the reference diode with a res_high_po pull-up while the loop is on, and drives ref_ok into the
+   register. The register takes it through two flops, and any period of a calibration without a
+   valid reference sends the sequencer back to the start of its 80-period count with the code and
+   cal_done untouched. A search therefore starts only after 80 periods of valid reference, and
+   loads only if the reference stayed through its last decision. The calibration runs by itself
+   once the reference is there, and takes one period more than before (131 at tt), for the
+   synchroniser.
+
+   cal_reference runs boclin_control and the bias block from the release of rst_n three times,
+   with the reference present, missing, and switched on at 2.6 us, after the MSB decision. At tt
+   the loop loads 13 with the reference present. With it missing nothing is loaded in 136
+   periods, and the code stays 12 with cal_done low. With it late, the calibration runs again and
+   loads 13 with cal_done high 130 periods after it arrives. The same runs at ss_cold and ff_hot,
+   outside CI, load 27 and 4 and mark no false code either. The three transients take 9.5 CPU
+   minutes at tt, 8.0 at ss_cold and 10.1 at ff_hot. ``make tt`` starts the bench with the other
+   long runs, and it is now the longest of them.
+
+Threshold of the reference check
+   refcheck_dc reads a valid reference from 4.5 uA of diode current at ss_hot to 7.7 uA at
+   ff_cold, and from 4.3 to 8.1 uA over the crossings (ff_hot at 1.62 V with high passives, ss_cold
+   at 1.98 V), against the 1.1 to 1.4 uA that the bandgap's 1 Mohm passes with its current off.
+   The pull-up and the output inverter set it, so it moves with the supply and the resistor corner
+   (5.3 to 6.5 uA at tt from 1.62 to 1.98 V). The check draws 3.7 to 6.6 uA while the loop is on.
+   Off, it holds ok low, and with its two inverters' PMOS at l = 0.35 um it leaks 7 pA at tt and
+   0.12 nA at ff_hot. At l = 0.15 um they leaked 0.1 uA at ff_hot, a quarter of the IP's current
+   in power-down there, and the resistor was then 280 kohm for the same threshold.
+
 Logic and flow
 --------------
 
@@ -396,6 +428,26 @@ Power-domain cells in synthesis
 Icarus 13
    Icarus 13 refused a bench process that used a variable before its declaration, which Icarus 12
    compiled. Declarations come first, and both versions give the same figures.
+
+Recovery of the reference synchroniser
+   Both flops of the reference check were first reset from rst_n and pd. The flow then read
+   -0.143 ns of recovery slack at the fast corner, because a release that the host times half a
+   period after the rising edge meets the second flop's falling edge. The second flop now has no
+   reset. It follows the first flop's reset at its next edge, and the sequencer is idle until
+   then. Yosys maps it as dfxtp_1 behind a clock inverter, and the flow closes with 7.32 ns of
+   setup and 0.092 ns of hold slack and no routing violation.
+
+Loss in the last period of a window
+   logic_bench's first cases of a lost reference placed the loss anywhere in a bit's window and
+   never in its last period, so a register that loaded without checking the reference passed.
+   In the reference-loss cases the loss in a window now falls in its last period, and the bench
+   requires a latch without its reference at every bit. A register that loads without the check,
+   or that takes the reference through one flop, fails it.
+
+Kit cells of the larger logic
+   With the reference check ABC mapped the logic onto another mix of kit cells, 34 types of which
+   ten were not used before. The cell entries of signoff/boclin.toml and filter_tran's cell list
+   follow the gate netlist, and the decision's flop in the RTL benches keeps its own entry.
 
 Matched resistors
 -----------------

@@ -157,6 +157,18 @@ worked through a concrete case. The table keeps the result with the test or run 
        cells and runs a shorter sequence, and ``make tt`` runs its benches side by side.
      - the time of the clean-clone CI run (19 min 55 s) and of ``make tt``, with each bench's
        minutes in doc/design_notes.rst
+   * - 21
+     - A calibration starts on the release of rst_n. With iref switched on after the MSB trial the
+       loop loaded 12 at tt, and with no iref it loaded 15 (about 4% low), 29 at ss_cold and 20 at
+       ff_hot. Each search ran whole, so cal_done rose on each false code.
+     - blocks the self-tuned cutoff
+     - boclin_refcheck compares a copy of the reference diode's current with a resistor pull-up
+       while the loop is on. Any period of a calibration without a valid reference sends the
+       sequencer back to the start of its 80-period count, so a search starts only after 80
+       periods of valid reference and loads only if it stayed through the last decision.
+     - cal_reference at tt (a calibration with iref missing and one with iref arriving after the
+       MSB decision), refcheck_dc's threshold at every corner, logic_bench's cases of a missing,
+       late and lost reference
    * - 26
      - A 5 kohm resistor at 5.73 um has about 55 fF to substrate and lags about 0.14 degrees at
        9.44 MHz as a line, but the kit lumps its capacitance at its two ends, so a single device

@@ -39,7 +39,8 @@ set_timing_derate -late -net_delay 1.05
 # host register interface and loop, half of the period on each side of the ports
 # the host may change its lines right at its edge, so the minimum is zero
 # rst_n and pd are released by the host's clocked logic, so they take the same budget and recovery and removal are timed
-# from them; decision comes from the loop's latch, clocked by sample, and takes the same budget
+# from them; decision comes from the loop's latch, clocked by sample, and takes the same budget, as does ref_ok from the
+# loop's reference check, which only its synchroniser takes
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set inputs [all_inputs -no_clocks]

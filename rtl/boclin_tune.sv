@@ -6,6 +6,7 @@ module boclin_tune (
   input  logic       cal,
   input  logic       pd,
   input  logic       decision,
+  input  logic       ref_ok,
   output logic [4:0] code,
   output logic [4:0] code_out,
   output logic       cal_done,
@@ -22,15 +23,21 @@ module boclin_tune (
   logic       cal_last;
   logic       pending;
   logic [6:0] count;
+  logic       ref_sampled;
+  logic       ref_valid;
 
   // requests
   wire cal_rise = cal & ~cal_last;
   wire start = cal_rise | (pending & loop_pd & ~wr);
 
+  // a running calibration with no valid reference goes back to its start-up count, so a search runs
+  // after 80 periods of valid reference and a load follows only a search that had it throughout
+  wire restart = start | (~loop_pd & ~wr & ~ref_valid);
+
   // bit under test, the lowest one set in trial, and the result with its decision merged
   wire [4:0] probe = trial & (~trial + 5'd1);
   wire [4:0] kept = decision ? trial : trial & ~probe;
-  wire load = sample & probe[0] & ~wr & ~cal_rise;
+  wire load = sample & probe[0] & ref_valid & ~wr & ~cal_rise;
 
   // code register
   always_ff @(posedge clk or negedge rst_n)
@@ -59,6 +66,21 @@ module boclin_tune (
   // sequencer, held idle by reset and by pd with the clock stopped or running
   wire run_n = rst_n & ~pd;
 
+  // reference check from the loop's detector through two flops. The second takes the falling edge,
+  // so that each rising edge sees the reference as the edge before it found it, the latch's own edge
+  // included. Half a period is ample for the first flop to resolve at 40 MHz.
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n)
+      ref_sampled <= 1'b0;
+    else
+      ref_sampled <= ref_ok;
+
+  // no reset of its own, since a release of rst_n or pd would meet its falling edge with no time to
+  // recover. It follows the first flop's reset at its next edge, and until then the sequencer is
+  // idle and ignores it.
+  always_ff @(negedge clk)
+    ref_valid <= ref_sampled;
+
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       loop_pd <= 1'b1;
@@ -66,7 +88,7 @@ module boclin_tune (
       sample <= 1'b0;
       trial <= '0;
       count <= '0;
-    end else if (start) begin
+    end else if (restart) begin
       loop_pd <= 1'b0;
       ramp_reset <= 1'b1;
       sample <= 1'b0;

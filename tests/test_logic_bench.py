@@ -15,6 +15,7 @@ UNRESET = """module boclin_tune (
   input  logic       cal,
   input  logic       pd,
   input  logic       decision,
+  input  logic       ref_ok,
   output logic [4:0] code,
   output logic [4:0] code_out,
   output logic       cal_done,
@@ -103,6 +104,16 @@ def test_reversed_reset_code_fails(tmp_path, capsys):
 def test_short_window_fails(tmp_path, capsys):
     assert "WINDOW = 8;" in RTL
     status, figures = run(tmp_path, capsys, RTL.replace("WINDOW = 8;", "WINDOW = 7;"))
+    assert status == 0
+    assert figures["failures"] > 0
+    assert figures["unknown_outputs"] == 0
+
+
+@pytest.mark.parametrize("old, new", [(" & ref_valid & ", " & "),
+                                      ("ref_valid <= ref_sampled;", "ref_valid <= ref_ok;")])
+def test_register_that_misreads_the_reference_fails(tmp_path, capsys, old, new):
+    assert old in RTL
+    status, figures = run(tmp_path, capsys, RTL.replace(old, new))
     assert status == 0
     assert figures["failures"] > 0
     assert figures["unknown_outputs"] == 0

@@ -116,6 +116,13 @@ through ngspice's d_cosim, with the gate netlist's own output drivers and a kit 
 decision (benches/boclin_cosim.inc), which takes them from about 14 to about 2 CPU minutes a
 corner. filter_tran keeps the register's kit cells.
 
+cal_reference runs the same control and bias block from the release of rst_n three times, with
+the reference present, missing, and switched on after the MSB decision. It counts the codes
+marked calibrated that differ from the one loaded with the reference present, the code changes
+while the reference is missing, and whether the late reference's calibration loaded the right
+code. refcheck_dc sweeps iref into the bias block's diode and gives the reference current at which
+the loop's reference check reads a valid reference.
+
 The crossings of the specification's ranges that the five corners leave out, the op-amp's own
 figures at the corners and its 200-sample mismatch runs are in doc/corners.rst, from the schematic
 and the extracted core.
@@ -148,8 +155,9 @@ Blocks
 | boclin_capbank | cells/boclin_capbank.spice | C0 of 0.650 of nominal plus 31 unit capacitors in binary groups, NMOS switches on the virtual-ground side |
 | boclin_filter | cells/boclin_filter.spice | five integrators, ten banks, the resistors and the bias, with the code as five pins |
 | boclin_rctune | cells/boclin_rctune.spice | the tuning loop's analog part: Vr and k Vr from one string of the filter's 5.73 um resistor segments, a two-stage amplifier holding Vr across Rr in the source of the PMOS that charges a copy of bank 3, its reset switch, followers, preamplifier, strong-arm latch and set-reset latch |
-| boclin_tune | rtl/boclin_tune.sv, flow/ | code register, SAR and sequencer: reset to 12, a calibration after reset and on cal, host writes on wr, power-down on pd, with its Icarus testbenches in benches/ and its OpenROAD flow in flow/ |
-| boclin_control | cells/boclin_control.spice | boclin_tune's kit-cell netlist with boclin_rctune |
+| boclin_refcheck | cells/boclin_refcheck.spice | the loop's reference check: a copy of one finger of the reference diode against a res_high_po pull-up, on only while the loop is |
+| boclin_tune | rtl/boclin_tune.sv, flow/ | code register, SAR and sequencer: reset to 12, a calibration after reset and on cal that waits for a valid reference and starts again when it is lost, host writes on wr, power-down on pd, with its Icarus testbenches in benches/ and its OpenROAD flow in flow/ |
+| boclin_control | cells/boclin_control.spice | boclin_tune's kit-cell netlist with boclin_rctune and boclin_refcheck |
 | boclin_opamp model | model/boclin_opamp.va, model/fit.py | Verilog-A macromodel of the op-amp with its CMFB, fitted at each corner by model/agree.py |
 | boclin | cells/boclin.spice | the whole IP, boclin_filter with boclin_control |
 
