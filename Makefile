@@ -47,9 +47,12 @@ build/rtl/boclin_tune.vvp: rtl/boclin_tune.sv
 	printf '+timescale+1ns/1ps\n' > build/rtl/timescale.f
 	iverilog -g2012 -c build/rtl/timescale.f -o $@ $<
 
+# the tests beside the sign-off, which keeps every core busy long after they end
 test: all
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) signoff
+	$(PYTHON) -m pytest -q tests & tests=$$!; \
+	$(MAKE) signoff; status=$$?; \
+	wait $$tests || status=1; \
+	exit $$status
 
 # the configurations side by side, each printed whole once every run has ended
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

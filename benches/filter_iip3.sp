@@ -30,7 +30,7 @@ echo "gain_1m_db = $&gain_1m"
 echo "$&gain_1m" > gain.txt
 
 * 2 us to settle, then one whole 1 us period of both tones
-tran 0.2n 3u 0 0.2n
+tran 0.4n 3u 0 0.4n
 set wr_singlescale
 set wr_vecnames
 let vin = v(sp) - v(sn)

@@ -485,6 +485,14 @@ Code search without a reload
    ``.noise`` (it read nothing at first), and filter_hd3 sets its tone with ``alter`` too, since a
    ``reset`` would put the code back to the deck's default.
 
+Code search from a first guess
+   The bisection over 32 codes took five cutoffs and then two more for the nearer code. The
+   search now takes the cutoff at code 16, guesses the crossing from the banks' 1/(C0 + code Cu)
+   with C0 = 28.2 Cu, and walks from there to the two codes around 10 MHz, which took three
+   cutoffs at tt and ff_hot and four at ss_cold. It chose the same code with the same cutoff at
+   those corners and in all 20 mismatch samples at tt, and filter_cal's fractional code at tt is
+   unchanged (13.365).
+
 filter_tran's search on the filter
    filter_tran searched through boclin with the register's kit cells, and its eight operating
    points took 253 s at tt, most of the run. benches/filter_tran.py now runs filter_ac's deck on
@@ -495,6 +503,11 @@ filter_tran's search on the filter
    selectivity 44.008 against 44.007 dB. The transient alone took 190 to 305 s of CPU at tt in
    runs of the same deck, as the machine's other load changed, so CPU minutes here carry about
    that spread.
+
+Step bound of filter_iip3
+   filter_iip3 held its 3 us two-tone transient to 0.2 ns, 122 points a period of the 41 MHz
+   tone. With 0.4 ns the IIP3 moved from 34.796 to 34.789 dBV at tt and from 33.556 to
+   33.526 dBV at ff_hot, and a run took 86 s of CPU at tt against about 120.
 
 Register from its RTL in filter_cal and filter_pd
    Both benches spent nearly all their time on the register's kit cells, about 1500 transistors
