@@ -8,7 +8,8 @@ calibration: the tuning register and its loop from reset through one calibration
 
 * at the default truncation tolerance the steps across the clock edges reach 0.5 ns, and the
 * kit flops (a count that jumped at ff_cold) and the loop's latch (a decision lost at ss_hot,
-* right with 0.1 ns steps) then resolved wrongly
+* right with 0.1 ns steps) then resolved wrongly. Between the edges only the ramps move, so the
+* steps may grow to 2 ns there
 .option trtol=1
 
 * supply and reference
@@ -64,7 +65,7 @@ cdone cal_done 0 20f
 .control
 set num_threads=1
 save v(cal_done) v(line0) v(line1) v(line2) v(line3) v(line4)
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 
 * periods from the release of reset to the load, and the code at the banks
 let vhalf = vdd_value/2

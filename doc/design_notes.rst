@@ -509,6 +509,12 @@ Step bound of filter_iip3
    tone. With 0.4 ns the IIP3 moved from 34.796 to 34.789 dBV at tt and from 33.556 to
    33.526 dBV at ff_hot, and a run took 86 s of CPU at tt against about 120.
 
+Step bound of the calibration
+   The calibration's transient took its 0.5 ns time step as the step bound too, so every clock
+   period held about 44 steps between its edges, where only the ramps move. With a 2 ns bound and
+   ``trtol=1`` kept for the edges, the loop loaded the same code in the same 130 periods at tt,
+   ss_hot and ff_cold, with the same cutoffs, and a run took 114 to 141 s of CPU against about 160.
+
 Register from its RTL in filter_cal and filter_pd
    Both benches spent nearly all their time on the register's kit cells, about 1500 transistors
    solved at every step of a long transient. They now run rtl/boclin_tune.sv in Icarus through
