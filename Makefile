@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch model-records model-fault datasheet layout layout-plot clean
+.PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch loop-mismatch model-records model-fault datasheet layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
@@ -109,6 +109,10 @@ crossings: all
 # 200 mismatch samples of the op-amp at both cold corners, where the first stage is nearest to latching
 mismatch: all
 	signoff sim signoff/boclin.toml opamp_block --corner ss_cold,ff_cold --samples 200 --out build/mismatch
+
+# the whole loop under mismatch at the corners with the highest and the lowest code
+loop-mismatch: all
+	signoff sim signoff/boclin.toml filter_cal --corner ss_cold,ff_hot --samples 10 --out build/loop_mismatch
 
 # the model's long records at the five corners, with its fit and agreement
 model-records: all

@@ -9,9 +9,9 @@ filter_tran: boclin from power-up, a code write, then a wanted tone and a blocke
 * so that a slow settling is seen. The tones settle for 0.8 us before their one whole period.
 .param tramp=1u trelease=1.5u twrite=6.7u twrite2=6.9u ttone=7.2u tstop=9u
 
-* steps set by truncation error alone, which keeps them near 1 ns on the tones and lets them
+* steps set by truncation error alone, which keeps them near 1.5 ns on the tones and lets them
 * grow to 50 ns in the quiet window
-.option trtol=0.03
+.option trtol=0.1
 
 * supply, references and adc, all from zero, so the transient starts from a circuit with no power
 vsup vsupply 0 pwl(0 0 {tramp} {vdd})

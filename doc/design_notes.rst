@@ -77,6 +77,12 @@ Run time of filter_tran
    ff_hot, as the new post reads from the old records. ss_cold, ss_hot and ff_cold hold every row
    with the new deck, at 7.8 to 8.4 minutes each while every core of the machine was busy.
 
+   With the search on the filter alone the transient is most of the run, and about a third of its
+   steps are a few picoseconds long at the logic's edges. Run side by side at tt, ``trtol`` of
+   0.03, 0.06 and 0.1 took 345, 293 and 265 s of CPU, with the same codes, power and settling
+   (0.0140 us) and gain within 0.0001 dB, while select_db read 44.008, 44.057 and 44.112 dB. The
+   deck now takes 0.1, so select_db reads about 0.15 dB above the 43.96 dB of uniform 0.5 ns steps.
+
 Run time of the typical corner
    CPU minutes of each bench at tt, measured one run at a time on a machine shared with other
    work, are below. The load changed between runs, so they are good to about a factor of 1.5, and
