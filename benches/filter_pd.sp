@@ -8,7 +8,7 @@ filter_pd: boclin running, a code written, power-down during a calibration, then
 
 * the tuning logic is clocked, so the truncation tolerance is that of the calibration bench
 .option trtol=1
-.param tclk=25n tramp=1u trelease=1.2u
+.param tclk=25n tramp=0.2u trelease=0.5u
 .param twrite={trelease+4*tclk} tcal={trelease+8*tclk} tpd={tcal+12*tclk} twake={tpd+1.5u}
 .param tstop={twake+1u}
 

@@ -521,6 +521,13 @@ Step bound of the calibration
    ``trtol=1`` kept for the edges, the loop loaded the same code in the same 130 periods at tt,
    ss_hot and ff_cold, with the same cutoffs, and a run took 114 to 141 s of CPU against about 160.
 
+Supply ramp of filter_pd
+   filter_pd ramped its supply over 1 us and released rst_n at 1.2 us, although it judges nothing
+   before the write, and the ramp held about a sixth of its steps. A 0.2 us ramp with rst_n
+   released at 0.5 us moves the whole sequence 0.7 us earlier and leaves every figure in place:
+   pd_current 0.1434 and 0.4184 uA, wake 0.0503 and 0.0700 us (0.0707 before) at tt and ff_hot,
+   with the same codes and flags. A run took 135 s of CPU at both corners.
+
 Register from its RTL in filter_cal and filter_pd
    Both benches spent nearly all their time on the register's kit cells, about 1500 transistors
    solved at every step of a long transient. They now run rtl/boclin_tune.sv in Icarus through
