@@ -55,6 +55,105 @@ Run time of rctune_block
    ss_cold and ff_hot the search's code, the threshold and every other figure are the same to the
    last printed digit, and a run takes 0.75 minutes of CPU at tt against about 2.5.
 
+Numerics of rctune_block
+   The search and the threshold's bisection ran at the default truncation tolerance with 0.5 ns
+   steps, where the latch's decision at a given window depends on where the steps fall around the
+   sample edge. On the same circuit at tt and 1.98 V, the deck of release 2, with every trial from
+   power-down, read a threshold of 13.216 with the search at code 14, and the deck with the later
+   trials from the settled loop reads 13.501 with the search at 13 (benches/crossings.toml at
+   tt_1v98). The 0.31 codes between tt_1v62 and tt_1v98 in doc/crossings_loop.rst are this
+   scatter. Every transient of rctune_block now runs at ``trtol=1`` with a 0.1 ns step bound,
+   which the deck's step_bound parameter sets. With 0.05 ns the threshold at the search's code
+   moves by 0.0001 codes at tt (13.5143 against 13.5144), 0.0012 at ss_cold (27.1881 against
+   27.1869) and 0.0001 at ff_hot (4.1997 against 4.1996). The threshold at code 13 alone reads
+   13.512 with both bounds (0.0306 against 0.0308% of RC), and the supply term at code 13 reads
+   0.0106 against 0.0145 codes.
+
+Supply term of the loop
+   rctune_block's part 2 moves the supply from 1.62 to 1.98 V within one run at tt, on the same
+   models, and bisects the threshold at each supply to 0.005 codes. The threshold moves by 0.002,
+   0.011 and 0.029 codes at codes 4, 13 and 24, against the 0.05 codes of rctune_supply. An
+   earlier run of the same deck with other first brackets gave 0.004, 0.011 and 0.021 codes, so
+   the figure is good to about 0.01 codes. Runs at tt with vdd set to 1.62 and 1.98 V read 13.521
+   and 13.502 at code 13, and the old deck 13.531 and 13.501. At 1.98 V the ramp's own crossing of
+   k Vr comes earlier by 0.015 and 0.005 codes at codes 4 and 13 and later by 0.006 codes at 24
+   (ramp_supply_shift_codes), while the comparator decides about 0.1 ns later after that crossing,
+   which takes 0.016 to 0.024 codes off the threshold. The 0.26 to 0.32 codes that the review
+   found were the old numerics above, and the row holds on boclin_rctune as it is.
+
+Operating point of the loop's latch
+   At 1.62 V the operating point settled the set-reset latch of boclin_rctune midway, with h and
+   hb at 0.82 V, in spite of the nodeset. Each transient began with the decision line high and
+   22 uA of crowbar current, which the old deck averaged into on_current: 375.0 against 353.1 uA
+   at tt and 1.62 V, 373.8 against 352.2 uA at ss_hot, and 353.5 to 429.9 uA over the 20 samples
+   at tt. The deck now holds the latch's state through the operating point with ``.ic``, so every
+   transient starts settled.
+
+Run time of rctune_block with 0.1 ns steps
+   A 0.1 ns step bound costs about 3.4 times as much per transient as 0.5 ns, and with the old
+   structure a run at tt took 102 CPU seconds where the old deck took 58. Four changes make the
+   bench cheaper than before. The code lines and the bias block's pd input hold a rail through
+   every run and now come from sources, and the logic's flop on decision is its D pin's 1.98 fF
+   from the kit's Liberty. These six buf_2 and the flop took about half of each transient: one
+   226 ns integration took 4.1 to 5.4 s of analysis with them and 2.2 to 2.4 s without, one run
+   at a time. pd, reset and sample keep their buf_2, which cost under a tenth, for their edges.
+   The code, the window, the supply and the edges are set by ``alter`` on the sources, where the
+   old deck ran ``alterparam`` and ``reset`` 30 times a run at about 0.45 s each. The settled
+   trials release reset 5 ns into the transient, since the operating point already holds the
+   settled reset state.
+
+   Each trial also measures when its ramp crosses k Vr, with no comparator in it. The
+   bisection starts from a bracket around that crossing plus the comparator's lag, tries an end
+   that no trial has taken, and moves the bracket out when the decision does not change inside
+   it. It stops at 0.01 codes, 0.005 in part 2. The search's trials give the crossings of the
+   codes on both sides of the threshold, whose difference is the window per code. A second
+   bisection at the next code agreed with it to the bisection's resolution: 5.142, 3.7865 and
+   6.8093 ns at tt, ss_cold and ff_hot. The deck parameter part picks what a run measures. The
+   rows at the corners run part 0, with the search, start-up, currents, margin and the threshold
+   at the search's code. cal_threshold and cal_threshold_tt run part 1, the threshold at code 13
+   with the crossings of codes 13 and 14, and rctune_supply runs part 2 at codes 4, 13 and 24.
+   A run of part 0 takes 12 or 13 transients, one of them 2.3 us long, a run of part 1 takes 6,
+   or 7 in 2 of the 20 samples, and a run of part 2 takes 11 or 12.
+
+   Run side by side with the old deck at tt, which took 42 to 46 CPU seconds a run, part 0 took
+   42, part 1 14 and part 2 30. The bench's 29 runs of the sign-off, five corners, 20 samples and
+   the nominal run of part 1 and three of part 2, took 722 CPU seconds against 1285 for the old
+   deck's 25 runs, each on one core at the same time on a loaded machine. The final deck's run
+   took 752 s beside other work.
+
+   The figures before and after, from the same two runs:
+
+   ===================  =========  =========  =========  =========  =========  =========
+   Figure               tt before  tt after   ss_cold    ss_cold    ff_hot     ff_hot
+                                              before     after      before     after
+   ===================  =========  =========  =========  =========  =========  =========
+   search_code          13         13         27         27         4          4
+   threshold_code       13.514     13.514     27.189     27.188     4.1944     4.1997
+   threshold_error_pct  0.0366     0.0368     33.93      34.98      -24.052    -24.049
+   startup_error_pct    -0.0004    -0.0005    -0.0014    -0.0001    0.00002    0
+   pd_current_ua        0.0024285  0.0024285  6.72e-05   6.72e-05   0.47418    0.47418
+   on_current_ua        369.81     369.81     343.94     343.94     387.38     387.38
+   read_failures        0          0          0          0          0          0
+   rctune_pm_deg        65.733     65.733     60.971     60.971     69.433     69.433
+   rctune_ugf_mhz       5.902      5.902      6.4087     6.4087     5.0257     5.0257
+   ===================  =========  =========  =========  =========  =========  =========
+
+   cal_threshold_tt now reads part 1, 0.0306% at tt, the same threshold as part 0 to 0.002
+   codes. Away from tt, threshold_error_pct carries the window per code 13.5 codes from the
+   search's code. The old deck took it from two bisections at 0.5 ns, 3.70 ns per code at ss_cold
+   against the 3.7865 ns of both the crossings and a bisection at 0.1 ns, which put its
+   threshold_error_pct 1.05 points low. The start-up error stays within 0.0015%, and
+   on_current_ua changed only where the old deck's latch started midway (above).
+
+   Over the 20 samples at tt cal_threshold reads -0.42 to +0.42% of RC (sigma 0.229%) against
+   -0.25 to +0.39% (sigma 0.182%) with the old deck. The samples draw other mismatch, since
+   the netlist lost six buf_2 ahead of boclin_rctune. The new deck with those cells put back
+   draws the old samples and reads -0.27 to +0.43% (sigma 0.187%), each sample within 0.088% of
+   RC (0.035 codes) of the old deck's. Over these samples the comparator decides from 0.3 ns
+   before to 1.0 ns after the ramp crosses k Vr (sigma about 0.4 ns, 0.08 codes), and the
+   crossing itself spreads by a sigma of about 0.27 ns, so the comparator's offset is the larger
+   part of the loop's random error.
+
 Run time of filter_tran
    filter_tran held every step of its 7 us transient to 0.5 ns and took 9.2 minutes of CPU at tt
    and 8.9 at ff_hot, 1.4 of them in the code search. Only the tones need short steps.

@@ -157,6 +157,21 @@ worked through a concrete case. The table keeps the result with the test or run 
        cells and runs a shorter sequence, and ``make tt`` runs its benches side by side.
      - the time of the clean-clone CI run (19 min 55 s) and of ``make tt``, with each bench's
        minutes in doc/design_notes.rst
+   * - 23
+     - The loop's threshold moved 0.26 to 0.32 codes between 1.62 and 1.98 V at tt with the
+       passives fixed.
+     - costs margin on cal_cutoff
+     - The row rctune_supply holds the change to 0.05 codes or less at codes 4, 13 and 24. With
+       the numerics of line 24 it is 0.002 to 0.029 codes, and the 0.31 codes of the crossings
+       run at tt were the old bench's scatter. boclin_rctune needed no change for it.
+     - rctune_block part 2 at tt (rctune_supply), and parts 0 and 1 with vdd at 1.62 and 1.98 V
+   * - 24
+     - rctune_block's threshold scattered by up to 0.31 codes between runs of the same loop, at the
+       default truncation tolerance with 0.5 ns steps.
+     - blocks cal_threshold's meaning
+     - Every transient of rctune_block at ``trtol=1`` with a 0.1 ns step bound. 0.1 and 0.05 ns
+       give thresholds within 0.0012 codes at tt, ss_cold and ff_hot.
+     - rctune_block with step_bound at 0.05 ns, recorded in doc/design_notes.rst
    * - 26
      - A 5 kohm resistor at 5.73 um has about 55 fF to substrate and lags about 0.14 degrees at
        9.44 MHz as a line, but the kit lumps its capacitance at its two ends, so a single device
