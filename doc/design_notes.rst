@@ -113,7 +113,9 @@ Run time of rctune_block with 0.1 ns steps
    at the search's code. cal_threshold and cal_threshold_tt run part 1, the threshold at code 13
    with the crossings of codes 13 and 14, and rctune_supply runs part 2 at codes 4, 13 and 24.
    A run of part 0 takes 12 or 13 transients, one of them 2.3 us long, a run of part 1 takes 6,
-   or 7 in 2 of the 20 samples, and a run of part 2 takes 11 or 12.
+   or 7 in 2 of the 20 samples, and a run of part 2 takes 11 or 12. With the planted comparator
+   fault the decision does not change within four moves of the bracket, so part 1 prints
+   threshold_code -1 and -19.6% for cal_threshold_tt after 10 transients.
 
    Run side by side with the old deck at tt, which took 42 to 46 CPU seconds a run, part 0 took
    42, part 1 14 and part 2 30. The bench's 29 runs of the sign-off, five corners, 20 samples and
