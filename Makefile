@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch model-records model-fault datasheet layout layout-plot clean
+.PHONY: all rtl model benches test signoff tt blocks schematic plots crossings mismatch loop-mismatch model-records model-fault datasheet layout layout-plot clean
 
 BENCHES = filter_ac filter_loops filter_noise filter_iip3 filter_tran
 
@@ -47,9 +47,12 @@ build/rtl/boclin_tune.vvp: rtl/boclin_tune.sv
 	printf '+timescale+1ns/1ps\n' > build/rtl/timescale.f
 	iverilog -g2012 -c build/rtl/timescale.f -o $@ $<
 
+# the tests beside the sign-off, which keeps every core busy long after they end
 test: all
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) signoff
+	$(PYTHON) -m pytest -q tests & tests=$$!; \
+	$(MAKE) signoff; status=$$?; \
+	wait $$tests || status=1; \
+	exit $$status
 
 # the configurations side by side, each printed whole once every run has ended
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -106,6 +109,10 @@ crossings: all
 # 200 mismatch samples of the op-amp at both cold corners, where the first stage is nearest to latching
 mismatch: all
 	signoff sim signoff/boclin.toml opamp_block --corner ss_cold,ff_cold --samples 200 --out build/mismatch
+
+# the whole loop under mismatch at the corners with the highest and the lowest code
+loop-mismatch: all
+	signoff sim signoff/boclin.toml filter_cal --corner ss_cold,ff_hot --samples 10 --out build/loop_mismatch
 
 # the model's long records at the five corners, with its fit and agreement
 model-records: all

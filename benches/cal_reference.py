@@ -25,7 +25,7 @@ CONTROL = """
 .control
 set num_threads=1
 save v(cal_done) v(line0) v(line1) v(line2) v(line3) v(line4)
-tran 0.5n $&tend
+tran 0.5n $&tend 0 2n
 echo "supply = $&vdd_value"
 echo "period = $&tclk"
 echo "release = $&trelease"

@@ -55,6 +55,107 @@ Run time of rctune_block
    ss_cold and ff_hot the search's code, the threshold and every other figure are the same to the
    last printed digit, and a run takes 0.75 minutes of CPU at tt against about 2.5.
 
+Numerics of rctune_block
+   The search and the threshold's bisection ran at the default truncation tolerance with 0.5 ns
+   steps, where the latch's decision at a given window depends on where the steps fall around the
+   sample edge. On the same circuit at tt and 1.98 V, the deck of release 2, with every trial from
+   power-down, read a threshold of 13.216 with the search at code 14, and the deck with the later
+   trials from the settled loop reads 13.501 with the search at 13 (benches/crossings.toml at
+   tt_1v98). The 0.31 codes between tt_1v62 and tt_1v98 in doc/crossings_loop.rst are this
+   scatter. Every transient of rctune_block now runs at ``trtol=1`` with a 0.1 ns step bound,
+   which the deck's step_bound parameter sets. With 0.05 ns the threshold at the search's code
+   moves by 0.0001 codes at tt (13.5143 against 13.5144), 0.0012 at ss_cold (27.1881 against
+   27.1869) and 0.0001 at ff_hot (4.1997 against 4.1996). The threshold at code 13 alone reads
+   13.512 with both bounds (0.0306 against 0.0308% of RC), and the supply term at code 13 reads
+   0.0106 against 0.0145 codes.
+
+Supply term of the loop
+   rctune_block's part 2 moves the supply from 1.62 to 1.98 V within one run at tt, on the same
+   models, and bisects the threshold at each supply to 0.005 codes. The threshold moves by 0.002,
+   0.011 and 0.029 codes at codes 4, 13 and 24, against the 0.05 codes of rctune_supply. An
+   earlier run of the same deck with other first brackets gave 0.004, 0.011 and 0.021 codes, so
+   the figure is good to about 0.01 codes. Runs at tt with vdd set to 1.62 and 1.98 V read 13.521
+   and 13.502 at code 13, and the old deck 13.531 and 13.501. At 1.98 V the ramp's own crossing of
+   k Vr comes earlier by 0.015 and 0.005 codes at codes 4 and 13 and later by 0.006 codes at 24
+   (ramp_supply_shift_codes), while the comparator decides about 0.1 ns later after that crossing,
+   which takes 0.016 to 0.024 codes off the threshold. The 0.26 to 0.32 codes that the review
+   found were the old numerics above, and the row holds on boclin_rctune as it is.
+
+Operating point of the loop's latch
+   At 1.62 V the operating point settled the set-reset latch of boclin_rctune midway, with h and
+   hb at 0.82 V, in spite of the nodeset. Each transient began with the decision line high and
+   22 uA of crowbar current, which the old deck averaged into on_current: 375.0 against 353.1 uA
+   at tt and 1.62 V, 373.8 against 352.2 uA at ss_hot, and 353.5 to 429.9 uA over the 20 samples
+   at tt. The deck now holds the latch's state through the operating point with ``.ic``, so every
+   transient starts settled.
+
+Run time of rctune_block with 0.1 ns steps
+   A 0.1 ns step bound costs about 3.4 times as much per transient as 0.5 ns, and with the old
+   structure a run at tt took 102 CPU seconds where the old deck took 58. Four changes make the
+   bench cheaper than before. The code lines and the bias block's pd input hold a rail through
+   every run and now come from sources, and the logic's flop on decision is its D pin's 1.98 fF
+   from the kit's Liberty. These six buf_2 and the flop took about half of each transient: one
+   226 ns integration took 4.1 to 5.4 s of analysis with them and 2.2 to 2.4 s without, one run
+   at a time. pd, reset and sample keep their buf_2, which cost under a tenth, for their edges.
+   The code, the window, the supply and the edges are set by ``alter`` on the sources, where the
+   old deck ran ``alterparam`` and ``reset`` 30 times a run at about 0.45 s each. The settled
+   trials release reset 5 ns into the transient, since the operating point already holds the
+   settled reset state.
+
+   Each trial also measures when its ramp crosses k Vr, with no comparator in it. The
+   bisection starts from a bracket around that crossing plus the comparator's lag, tries an end
+   that no trial has taken, and moves the bracket out when the decision does not change inside
+   it. It stops at 0.01 codes, 0.005 in part 2. The search's trials give the crossings of the
+   codes on both sides of the threshold, whose difference is the window per code. A second
+   bisection at the next code agreed with it to the bisection's resolution: 5.142, 3.7865 and
+   6.8093 ns at tt, ss_cold and ff_hot. The deck parameter part picks what a run measures. The
+   rows at the corners run part 0, with the search, start-up, currents, margin and the threshold
+   at the search's code. cal_threshold and cal_threshold_tt run part 1, the threshold at code 13
+   with the crossings of codes 13 and 14, and rctune_supply runs part 2 at codes 4, 13 and 24.
+   A run of part 0 takes 12 or 13 transients, one of them 2.3 us long, a run of part 1 takes 6,
+   or 7 in 2 of the 20 samples, and a run of part 2 takes 11 or 12. With the planted comparator
+   fault the decision does not change within four moves of the bracket, so part 1 prints
+   threshold_code -1 and -19.6% for cal_threshold_tt after 10 transients.
+
+   Run side by side with the old deck at tt, which took 42 to 46 CPU seconds a run, part 0 took
+   42, part 1 14 and part 2 30. The bench's 29 runs of the sign-off, five corners, 20 samples and
+   the nominal run of part 1 and three of part 2, took 722 CPU seconds against 1285 for the old
+   deck's 25 runs, each on one core at the same time on a loaded machine. The final deck's run
+   took 752 s beside other work.
+
+   The figures before and after, from the same two runs:
+
+   ===================  =========  =========  =========  =========  =========  =========
+   Figure               tt before  tt after   ss_cold    ss_cold    ff_hot     ff_hot
+                                              before     after      before     after
+   ===================  =========  =========  =========  =========  =========  =========
+   search_code          13         13         27         27         4          4
+   threshold_code       13.514     13.514     27.189     27.188     4.1944     4.1997
+   threshold_error_pct  0.0366     0.0368     33.93      34.98      -24.052    -24.049
+   startup_error_pct    -0.0004    -0.0005    -0.0014    -0.0001    0.00002    0
+   pd_current_ua        0.0024285  0.0024285  6.72e-05   6.72e-05   0.47418    0.47418
+   on_current_ua        369.81     369.81     343.94     343.94     387.38     387.38
+   read_failures        0          0          0          0          0          0
+   rctune_pm_deg        65.733     65.733     60.971     60.971     69.433     69.433
+   rctune_ugf_mhz       5.902      5.902      6.4087     6.4087     5.0257     5.0257
+   ===================  =========  =========  =========  =========  =========  =========
+
+   cal_threshold_tt now reads part 1, 0.0306% at tt, the same threshold as part 0 to 0.002
+   codes. Away from tt, threshold_error_pct carries the window per code 13.5 codes from the
+   search's code. The old deck took it from two bisections at 0.5 ns, 3.70 ns per code at ss_cold
+   against the 3.7865 ns of both the crossings and a bisection at 0.1 ns, which put its
+   threshold_error_pct 1.05 points low. The start-up error stays within 0.0015%, and
+   on_current_ua changed only where the old deck's latch started midway (above).
+
+   Over the 20 samples at tt cal_threshold reads -0.42 to +0.42% of RC (sigma 0.229%) against
+   -0.25 to +0.39% (sigma 0.182%) with the old deck. The samples draw other mismatch, since
+   the netlist lost six buf_2 ahead of boclin_rctune. The new deck with those cells put back
+   draws the old samples and reads -0.27 to +0.43% (sigma 0.187%), each sample within 0.088% of
+   RC (0.035 codes) of the old deck's. Over these samples the comparator decides from 0.3 ns
+   before to 1.0 ns after the ramp crosses k Vr (sigma about 0.4 ns, 0.08 codes), and the
+   crossing itself spreads by a sigma of about 0.27 ns, so the comparator's offset is the larger
+   part of the loop's random error.
+
 Run time of filter_tran
    filter_tran held every step of its 7 us transient to 0.5 ns and took 9.2 minutes of CPU at tt
    and 8.9 at ff_hot, 1.4 of them in the code search. Only the tones need short steps.
@@ -76,6 +177,12 @@ Run time of filter_tran
    blocker, and gain_db 0.0003 and 0.0007 dB lower. settle_us is 0.0140 us at tt and 0.0243 us at
    ff_hot, as the new post reads from the old records. ss_cold, ss_hot and ff_cold hold every row
    with the new deck, at 7.8 to 8.4 minutes each while every core of the machine was busy.
+
+   With the search on the filter alone the transient is most of the run, and about a third of its
+   steps are a few picoseconds long at the logic's edges. Run side by side at tt, ``trtol`` of
+   0.03, 0.06 and 0.1 took 345, 293 and 265 s of CPU, with the same codes, power and settling
+   (0.0140 us) and gain within 0.0001 dB, while select_db read 44.008, 44.057 and 44.112 dB. The
+   deck now takes 0.1, so select_db reads about 0.15 dB above the 43.96 dB of uniform 0.5 ns steps.
 
 Run time of the typical corner
    CPU minutes of each bench at tt, measured one run at a time on a machine shared with other
@@ -352,15 +459,17 @@ Power-down current
    five CMFB lines to vdd too, which gives 0.5 uA one microsecond after pd.
 
 Calibration without a reference
-   A calibration starts on the release of rst_n, and the chip's reference may come up later. With
-   iref switched on after the MSB trial the loop loaded 12 at tt, and with no iref it loaded 15
-   (about 4% low), 29 at ss_cold and 20 at ff_hot, where 3 or 4 is right. Each search ran whole,
-   so cal_done rose on each of these codes. boclin_refcheck now compares a copy of one finger of
-   the reference diode with a res_high_po pull-up while the loop is on, and drives ref_ok into the
-   register. The register takes it through two flops, and any period of a calibration without a
-   valid reference sends the sequencer back to the start of its 80-period count with the code and
-   cal_done untouched. A search therefore starts only after 80 periods of valid reference, and
-   loads only if the reference stayed through its last decision. The calibration runs by itself
+   A calibration starts on the release of rst_n, and the chip's reference may come up later. The
+   design review's runs of the calibration deck found code 12 at tt with iref switched on after the
+   MSB trial, and 15 with no iref (about 4% low), 29 at ss_cold and 20 at ff_hot, where 3 or 4 is
+   right. Each search ran whole, so cal_done rose on each of these codes. cal_reference on the
+   design before the check, with the bandgap's 1 Mohm left in place, marked 25 with the reference
+   missing and 28 with it arriving at 2.6 us, against 13. boclin_refcheck now compares a copy of one
+   finger of the reference diode with a res_high_po pull-up while the loop is on, and drives ref_ok
+   into the register. The register takes it through two flops, and any period of a calibration
+   without a valid reference sends the sequencer back to the start of its 80-period count with the
+   code and cal_done untouched. A search therefore starts only after 80 periods of valid reference,
+   and loads only if the reference stayed through its last decision. The calibration runs by itself
    once the reference is there, and takes one period more than before (131 at tt), for the
    synchroniser.
 
@@ -372,6 +481,9 @@ Calibration without a reference
    outside CI, load 27 and 4 and mark no false code either. The three transients take 9.5 CPU
    minutes at tt, 8.0 at ss_cold and 10.1 at ff_hot. ``make tt`` starts the bench with the other
    long runs, and it is now the longest of them.
+   Its transients take the calibration's 2 ns step bound between clock edges too. With it the
+   bench gave the same figures at tt, and its three runs took 7.7 minutes beside filter_cal
+   against 7.2 minutes with 0.5 ns steps, within the host's spread.
 
 Threshold of the reference check
    refcheck_dc reads a valid reference from 4.5 uA of diode current at ss_hot to 7.7 uA at
@@ -537,6 +649,14 @@ Code search without a reload
    ``.noise`` (it read nothing at first), and filter_hd3 sets its tone with ``alter`` too, since a
    ``reset`` would put the code back to the deck's default.
 
+Code search from a first guess
+   The bisection over 32 codes took five cutoffs and then two more for the nearer code. The
+   search now takes the cutoff at code 16, guesses the crossing from the banks' 1/(C0 + code Cu)
+   with C0 = 28.2 Cu, and walks from there to the two codes around 10 MHz, which took three
+   cutoffs at tt and ff_hot and four at ss_cold. It chose the same code with the same cutoff at
+   those corners and in all 20 mismatch samples at tt, and filter_cal's fractional code at tt is
+   unchanged (13.365).
+
 filter_tran's search on the filter
    filter_tran searched through boclin with the register's kit cells, and its eight operating
    points took 253 s at tt, most of the run. benches/filter_tran.py now runs filter_ac's deck on
@@ -547,6 +667,24 @@ filter_tran's search on the filter
    selectivity 44.008 against 44.007 dB. The transient alone took 190 to 305 s of CPU at tt in
    runs of the same deck, as the machine's other load changed, so CPU minutes here carry about
    that spread.
+
+Step bound of filter_iip3
+   filter_iip3 held its 3 us two-tone transient to 0.2 ns, 122 points a period of the 41 MHz
+   tone. With 0.4 ns the IIP3 moved from 34.796 to 34.789 dBV at tt and from 33.556 to
+   33.526 dBV at ff_hot, and a run took 86 s of CPU at tt against about 120.
+
+Step bound of the calibration
+   The calibration's transient took its 0.5 ns time step as the step bound too, so every clock
+   period held about 44 steps between its edges, where only the ramps move. With a 2 ns bound and
+   ``trtol=1`` kept for the edges, the loop loaded the same code in the same 130 periods at tt,
+   ss_hot and ff_cold, with the same cutoffs, and a run took 114 to 141 s of CPU against about 160.
+
+Supply ramp of filter_pd
+   filter_pd ramped its supply over 1 us and released rst_n at 1.2 us, although it judges nothing
+   before the write, and the ramp held about a sixth of its steps. A 0.2 us ramp with rst_n
+   released at 0.5 us moves the whole sequence 0.7 us earlier and leaves every figure in place:
+   pd_current 0.1434 and 0.4184 uA, wake 0.0503 and 0.0700 us (0.0707 before) at tt and ff_hot,
+   with the same codes and flags. A run took 135 s of CPU at both corners.
 
 Register from its RTL in filter_cal and filter_pd
    Both benches spent nearly all their time on the register's kit cells, about 1500 transistors
