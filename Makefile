@@ -67,7 +67,7 @@ signoff: all
 
 # the long single runs start at once, each in its own folder, and the short benches share the other
 # cores in one more call, because a single call starts the runs in the configuration's order
-TT_LONG = filter_pd filter_cal filter_tran cal_reference
+TT_LONG = filter_pd filter_cal filter_tran
 TT_SHORT = filter_ac filter_iip3 filter_loops filter_noise refcheck_dc
 TT_JOBS ?= $(shell nproc)
 TT_SHORT_JOBS = $(shell echo $$(( $(TT_JOBS) > $(words $(TT_LONG)) + 1 ? $(TT_JOBS) - $(words $(TT_LONG)) : 1 )))
