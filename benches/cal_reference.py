@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from benches.decks import RunError, deck_body, environment, needed, run_deck
+from benches.figures import report
 from benches.spectrum import RecordError, read_record
 
 SOURCE = "iiref vdd iref 20u"
@@ -123,24 +124,21 @@ def results(present, missing, late, arrival):
     return figures
 
 
+def measure():
+    run = environment()
+    netlist = f".include {run['netlist']}"
+    body = deck_body("calibration")
+    cases = {}
+    for name, arrival, title in (("present", None, "reference present"),
+                                 ("missing", math.inf, "reference missing"),
+                                 ("late", ARRIVAL, "reference arriving after the MSB decision")):
+        figures, _ = run_deck(name, f"cal_reference: {title}", case_deck(body, name, arrival), run, netlist)
+        cases[name] = read_case(run["directory"] / f"{name}.txt", figures)
+    return results(cases["present"], cases["missing"], cases["late"], ARRIVAL)
+
+
 def main():
-    try:
-        run = environment()
-        netlist = f".include {run['netlist']}"
-        body = deck_body("calibration")
-        cases = {}
-        for name, arrival, title in (("present", None, "reference present"),
-                                     ("missing", math.inf, "reference missing"),
-                                     ("late", ARRIVAL, "reference arriving after the MSB decision")):
-            figures, _ = run_deck(name, f"cal_reference: {title}", case_deck(body, name, arrival), run, netlist)
-            cases[name] = read_case(run["directory"] / f"{name}.txt", figures)
-        figures = results(cases["present"], cases["missing"], cases["late"], ARRIVAL)
-    except (RunError, OSError) as error:
-        print(f"cal_reference: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("cal_reference", measure, (RunError, OSError))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import sys
 
 from benches.decks import SEARCH, RunError, deck_body, environment, needed, replace_search, run_deck
+from benches.figures import report
 
 LAST_CODE = 31
 
@@ -40,21 +41,18 @@ def results(loop, response):
     }
 
 
+def measure():
+    run = environment()
+    netlist = f".include {run['netlist']}"
+    loop, _ = run_deck("calibration", "filter_cal: tuning loop through one calibration",
+                       deck_body("calibration"), run, netlist)
+    body = replace_search(deck_body("filter_ac"), after_search(loop_code(loop)))
+    response, _ = run_deck("filter", "filter_cal: filter at the loop's code", body, run, netlist)
+    return results(loop, response)
+
+
 def main():
-    try:
-        run = environment()
-        netlist = f".include {run['netlist']}"
-        loop, _ = run_deck("calibration", "filter_cal: tuning loop through one calibration",
-                           deck_body("calibration"), run, netlist)
-        body = replace_search(deck_body("filter_ac"), after_search(loop_code(loop)))
-        response, _ = run_deck("filter", "filter_cal: filter at the loop's code", body, run, netlist)
-        figures = results(loop, response)
-    except (RunError, OSError) as error:
-        print(f"filter_cal: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("filter_cal", measure, (RunError, OSError))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.figures import report
+
 
 class RecordError(Exception):
     pass
@@ -222,14 +224,7 @@ def figures(argv):
 
 
 def main(argv=None):
-    try:
-        found = figures(argv)
-    except RecordError as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("spectrum", lambda: figures(argv), RecordError)
 
 
 if __name__ == "__main__":

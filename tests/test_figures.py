@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.figures import read_figures  # noqa: E402
+from benches.figures import read_figures, report  # noqa: E402
 
 
 def test_figure_lines_are_read_and_others_left():
@@ -19,3 +19,24 @@ def test_a_figure_with_no_number_fails():
 
 def test_a_log_without_figures_gives_none():
     assert read_figures("") == {}
+
+
+def test_report_prints_figures_that_read_back(capsys):
+    assert report("bench", lambda: {"cutoff_mhz": 10.125, "offset_mv": -0.25}, ValueError) == 0
+    out = capsys.readouterr().out
+    assert read_figures(out) == {"cutoff_mhz": 10.125, "offset_mv": -0.25}
+
+
+def test_report_prints_a_named_error_and_fails(capsys):
+    def measure():
+        raise ValueError("no figure code")
+    assert report("bench", measure, ValueError) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == "bench: no figure code\n"
+
+
+def test_report_lets_other_errors_through():
+    def measure():
+        raise KeyError("code")
+    with pytest.raises(KeyError):
+        report("bench", measure, ValueError)
