@@ -478,9 +478,27 @@ Calibration without a reference
    the loop loads 13 with the reference present. With it missing nothing is loaded in 136
    periods, and the code stays 12 with cal_done low. With it late, the calibration runs again and
    loads 13 with cal_done high 130 periods after it arrives. The same runs at ss_cold and ff_hot,
-   outside CI, load 27 and 4 and mark no false code either. The three transients take 9.5 CPU
-   minutes at tt, 8.0 at ss_cold and 10.1 at ff_hot. ``make tt`` starts the bench with the other
+   outside CI, load 27 and 4 and mark no false code either. The three transients take 6.7 CPU
+   minutes at tt (9.5 in an earlier run under more load), 5.8 at ss_cold and 7.5 at ff_hot. ``make tt`` starts the bench with the other
    long runs, and it is now the longest of them.
+
+   The benches that run the loop keep their figures, before and after the check, each run with
+   ``signoff sim`` alone at one corner:
+
+   ===========  =======  =========================================  =========================================
+   Bench        Corner   Before                                     After
+   ===========  =======  =========================================  =========================================
+   filter_cal   tt       code 13, 10.108 MHz, 130 periods           code 13, 10.108 MHz, 131 periods
+   filter_cal   ss_cold  code 27, 10.134 MHz, 130 periods           code 27, 10.134 MHz, 131 periods
+   filter_pd    tt       0.1434 uA, wake 0.0503 us, no error        0.1435 uA, wake 0.0508 us, no error
+   filter_pd    ff_hot   0.4183 uA, wake 0.0707 us, no error        0.4185 uA, wake 0.0709 us, no error
+   filter_tran  tt       24.756 mW, 44.008 dB, -0.0187 dB, 14.0 ns  24.756 mW, 44.112 dB, -0.0191 dB, 14.0 ns
+   ===========  =======  =========================================  =========================================
+
+   filter_tran's figures are power, selectivity, gain and settling, with no code error. Its
+   selectivity moved by 0.1 dB although the check is off in that run. The truncation tolerance
+   sets the steps on the tones, and the check's nodes change them, as other netlist changes did
+   before (Run time of filter_tran, above).
    Its transients take the calibration's 2 ns step bound between clock edges too. With it the
    bench gave the same figures at tt, and its three runs took 7.7 minutes beside filter_cal
    against 7.2 minutes with 0.5 ns steps, within the host's spread.
