@@ -478,8 +478,8 @@ Calibration without a reference
    the loop loads 13 with the reference present. With it missing nothing is loaded in 136
    periods, and the code stays 12 with cal_done low. With it late, the calibration runs again and
    loads 13 with cal_done high 130 periods after it arrives. The same runs at ss_cold and ff_hot,
-   outside CI, load 27 and 4 and mark no false code either. The three transients take 6.7 CPU
-   minutes at tt (9.5 in an earlier run under more load), 5.8 at ss_cold and 7.5 at ff_hot. ``make tt`` starts the bench with the other
+   outside CI, load 27 and 4 and mark no false code either. The three transients took 6.7 to 9.5 CPU
+   minutes at tt in four runs under changing load, 5.8 at ss_cold and 7.5 at ff_hot. ``make tt`` starts the bench with the other
    long runs, and it is now the longest of them.
 
    The benches that run the loop keep their figures, before and after the check, each run with
@@ -494,6 +494,9 @@ Calibration without a reference
    filter_pd    ff_hot   0.4183 uA, wake 0.0707 us, no error        0.4185 uA, wake 0.0709 us, no error
    filter_tran  tt       24.756 mW, 44.008 dB, -0.0187 dB, 14.0 ns  24.756 mW, 44.112 dB, -0.0191 dB, 14.0 ns
    ===========  =======  =========================================  =========================================
+
+   The after runs of filter_cal and filter_pd's at ff_hot already had the calibration's 2 ns step
+   bound and filter_pd's 0.2 us supply ramp, which the before runs did not.
 
    filter_tran's figures are power, selectivity, gain and settling, with no code error. Its
    selectivity moved by 0.1 dB although the check is off in that run. The truncation tolerance
