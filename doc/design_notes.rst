@@ -479,8 +479,10 @@ Calibration without a reference
    periods, and the code stays 12 with cal_done low. With it late, the calibration runs again and
    loads 13 with cal_done high 130 periods after it arrives. The same runs at ss_cold and ff_hot,
    outside CI, load 27 and 4 and mark no false code either. The three transients took 6.7 to 9.5 CPU
-   minutes at tt in four runs under changing load, 5.8 at ss_cold and 7.5 at ff_hot. ``make tt`` starts the bench with the other
-   long runs, and it is now the longest of them.
+   minutes at tt in four runs under changing load, 5.8 at ss_cold and 7.5 at ff_hot. Its
+   transients take the calibration's 2 ns step bound between clock edges too. With it the bench
+   gave the same figures at tt, and its three runs took 7.7 minutes beside filter_cal against 7.2
+   minutes with 0.5 ns steps, within the host's spread.
 
    The benches that run the loop keep their figures, before and after the check, each run with
    ``signoff sim`` alone at one corner:
@@ -502,9 +504,6 @@ Calibration without a reference
    selectivity moved by 0.1 dB although the check is off in that run. The truncation tolerance
    sets the steps on the tones, and the check's nodes change them, as other netlist changes did
    before (Run time of filter_tran, above).
-   Its transients take the calibration's 2 ns step bound between clock edges too. With it the
-   bench gave the same figures at tt, and its three runs took 7.7 minutes beside filter_cal
-   against 7.2 minutes with 0.5 ns steps, within the host's spread.
 
 Threshold of the reference check
    refcheck_dc reads a valid reference from 4.5 uA of diode current at ss_hot to 7.7 uA at
