@@ -136,7 +136,7 @@ def iip3(run):
         folder = run["directory"] / f"level_{-level}"
         peak = math.sqrt(2) * 10 ** (level / 20)
         run_deck("iip3", f"model_iip3: two tones of {level} dbv each", body.replace(tone, f".param tone={peak:.6g}"), run, cells, folder)
-        post = subprocess.run([sys.executable, str(ROOT / "benches/spectrum.py"), "iip3", str(folder / "iip3.txt"),
+        post = subprocess.run([sys.executable, "-m", "benches.spectrum", "iip3", str(folder / "iip3.txt"),
                                "--gain-file", str(folder / "gain.txt"), "--start", "2e-6", "--periods", "1"],
                               cwd=ROOT, capture_output=True, text=True)
         (folder / "post.log").write_text(post.stdout + post.stderr)
