@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := $(VENV)/installed
+TEST_PACKAGES := $(VENV)/installed-test
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -15,6 +16,11 @@ all: rtl model benches layout
 $(PACKAGES): requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# pytest and matplotlib are left out of the build's environment, which make tt waits for
+$(TEST_PACKAGES): requirements-test.txt $(PACKAGES)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-test.txt
 	touch $@
 
 rtl: build/rtl/boclin_tune.spice build/rtl/boclin_tune_cosim.spice build/rtl/boclin_tune.vvp
@@ -48,7 +54,7 @@ build/rtl/boclin_tune.vvp: rtl/boclin_tune.sv
 	iverilog -g2012 -c build/rtl/timescale.f -o $@ $<
 
 # the tests beside the sign-off, which keeps every core busy long after they end
-test: all
+test: all $(TEST_PACKAGES)
 	$(PYTHON) -m pytest -q tests & tests=$$!; \
 	$(MAKE) signoff; status=$$?; \
 	wait $$tests || status=1; \
@@ -72,7 +78,8 @@ TT_SHORT = filter_ac filter_iip3 filter_loops filter_noise refcheck_dc
 TT_JOBS ?= $(shell nproc)
 TT_SHORT_JOBS = $(shell echo $$(( $(TT_JOBS) > $(words $(TT_LONG)) + 1 ? $(TT_JOBS) - $(words $(TT_LONG)) : 1 )))
 .PHONY: tt-short $(TT_LONG:%=tt-%)
-tt: all
+tt:
+	$(MAKE) --no-print-directory -j $(TT_JOBS) all
 	$(MAKE) --no-print-directory -j $(words $(TT_LONG) short) --output-sync=target $(TT_LONG:%=tt-%) tt-short
 
 $(TT_LONG:%=tt-%):
@@ -123,7 +130,7 @@ FAULT_TREE = build/model_fault/tree
 model-fault: all
 	rm -rf build/model_fault
 	mkdir -p $(FAULT_TREE)/build
-	cp -rp benches cells layout model rtl signoff synth Makefile requirements.txt $(FAULT_TREE)/
+	cp -rp benches cells layout model rtl signoff synth Makefile requirements.txt requirements-test.txt $(FAULT_TREE)/
 	for folder in venv benches rtl model; do ln -s $(CURDIR)/build/$$folder $(FAULT_TREE)/build/$$folder; done
 	cd $(FAULT_TREE) && patch -p1 < $(CURDIR)/tests/faults/ff_gates_swapped.patch && $(MAKE) layout
 	# the fault is meant to miss opamp_pm, so a missed row is reported and not an error
@@ -136,7 +143,7 @@ datasheet: all
 	signoff sim signoff/boclin.toml filter_psrr --corner tt --samples 10 --out build/datasheet/samples
 
 # the datasheet's plots and tables from the runs above, make test and make schematic
-plots: $(PACKAGES)
+plots: $(TEST_PACKAGES)
 	$(PYTHON) doc/plot_datasheet.py --signoff build/signoff/boclin --records build/model_records --out doc
 	$(PYTHON) doc/datasheet_tables.py > build/datasheet_figures.rst
 	mv build/datasheet_figures.rst doc/datasheet_figures.rst

@@ -154,12 +154,31 @@ becomes the nearest code.
    * - end of a calibration
      - the code loads in one edge, cal_done rises and the loop turns off
 
-A calibration takes 129 periods of clk from its first edge (3.2 us at 40 MHz): 80 periods of
+A calibration takes 130 periods of clk from its first edge (3.25 us at 40 MHz): 80 periods of
 start-up with the loop on and Cr held in reset, then for each bit one period of reset, eight of
-integration and one in which the comparator resolves. The banks keep the old code until the last
+integration and one in which the comparator resolves, and one more for the reference check's
+synchroniser. The banks keep the old code until the last
 edge, so the signal path never steps through trial codes. The loop draws 344 to 387 uA while it
 calibrates and leakage only otherwise. A search that ends at code 0 or 31 loads it, and that means
 the die lies outside what the bank covers.
+
+A calibration loads only with a valid reference. boclin_refcheck compares a copy of one finger of
+the reference diode with a pull-up while the loop is on, and the register samples its output
+through two flops. Any period of a calibration without a valid reference sends the sequencer back
+to the start of its 80-period count, with the code and cal_done untouched, so a search starts only
+after 80 periods of valid reference and loads only if the reference stayed valid through its last
+decision. The check reads a valid reference from 4.5 uA of diode current at ss_hot to 7.7 uA at
+ff_cold of the 10 uA that 20 uA of iref gives (refcheck_dc in ``signoff run
+signoff/boclin.toml``), against the 1.1 to 1.4 uA that the 1 Mohm beside iref passes with the
+reference off.
+
+The reference should be on before rst_n is released. If it is late or missing, the IP waits for
+it. In cal_reference at tt, with iref switched on from the start the loop loads 13. With iref
+missing it loads nothing in 136 periods and keeps the reset code 12 with cal_done low. With iref
+switched on at 2.6 us, after the MSB decision of the calibration that the release of rst_n began,
+the calibration runs again and loads 13 with cal_done high 130 periods after iref arrived. No bench
+covers a reference that rises slowly through the check's threshold, and the host should raise cal
+once its reference has settled if it cannot order the two.
 
 The figures below are from ``signoff run signoff/boclin.toml``. filter_cal runs the loop on
 transistors, with the register from its RTL behind its kit-cell drivers, from the release of rst_n
@@ -184,35 +203,38 @@ finds its threshold, the fractional code at which the decision changes, by timin
      - 13
      - 13
      - 10.11
-     - 130
+     - 131
    * - ss_cold
      - 27.64
      - 27.19
      - 27
      - 28
      - 10.13
-     - 130
+     - 131
    * - ss_hot
      - 3.85
      - 4.27
      - 4
      - 4
      - 9.96
-     - 130
+     - 131
    * - ff_cold
      - 27.47
      - 27.06
      - 27
      - 27
      - 10.10
-     - 130
+     - 131
    * - ff_hot
      - 3.49
      - 4.19
      - 4
      - 3
      - 9.84
-     - 130
+     - 131
+
+With the passives fixed, the loop's threshold moves by 0.002, 0.011 and 0.029 codes between 1.62
+and 1.98 V at codes 4, 13 and 24 at tt (rctune_block, row rctune_supply).
 
 The loop's threshold should lie half a code above the 10 MHz code. The replica sees the filter's
 resistors and capacitors but not its op-amps and switches, and the threshold minus the 10 MHz code

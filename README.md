@@ -210,7 +210,7 @@ failed is listed in signoff/pending.
 | `make plots` | redraws the datasheet's plots and writes doc/datasheet_figures.rst from the runs above |
 
 Each makes a Python environment in build/venv with the packages of requirements.txt on first
-use, KLayout's Python module among them.
+use, KLayout's Python module among them, and `make test` and `make plots` add those of requirements-test.txt.
 `.ci/run` installs the system packages, prints the pending list and runs `make test`.
 
 `make blocks` prints the block benches at tt (opamp_block, the op-amp alone as the most heavily
