@@ -145,21 +145,17 @@ def later_settling(time, record, begin, arguments, crossing=False):
                for name in ("voutp", "voutn"))
 
 
-def tran(arguments):
-    if arguments.start < arguments.quiet_end:
-        raise RecordError("the tones' window starts inside the settling window")
-    time, record = read_record(arguments.record, ["vin", "voutp", "voutn"])
-    period = 1 / arguments.wanted
-    frequencies = [arguments.wanted, arguments.blocker]
-    vout = record["voutp"] - record["voutn"]
-    source = tone_amplitudes(time, record["vin"], arguments.start, period, arguments.periods, frequencies)
-    output = tone_amplitudes(time, vout, arguments.start, period, arguments.periods, frequencies)
-    wanted, blocker = (db(out / src) for out, src in zip(output, source))
+def powerup(arguments):
+    if not arguments.quiet_end <= arguments.idle_start < arguments.idle_end:
+        raise RecordError("the window after the writes is empty or starts inside the settling window")
+    time, record = read_record(arguments.record, ["voutp", "voutn"])
     settle = later_settling(time, record, arguments.ramp_end, arguments, crossing=True)
 
-    # an output still drifting when the settling window ends would leave its mean over the tones'
-    # whole periods away from the level it seemed to have settled to
-    grid = window_grid(time, arguments.start, period, arguments.periods)
+    # an output still drifting when the settling window ends would leave its level after the
+    # writes away from the level it seemed to have settled to
+    if time[-1] < arguments.idle_end * (1 - 1e-9):
+        raise RecordError(f"record ends at {time[-1]:.3g} s, before the window after the writes ends")
+    grid = np.linspace(arguments.idle_start, arguments.idle_end, 256)
     tail_start = arguments.quiet_end - 0.1 * (arguments.quiet_end - arguments.ramp_end)
     tail = (time >= tail_start) & (time <= arguments.quiet_end)
     for name in ("voutp", "voutn"):
@@ -167,7 +163,19 @@ def tran(arguments):
         if abs(drift) > arguments.band:
             raise RecordError(f"{name} moves {drift * 1e3:.3g} mV after the settling window")
 
-    return {"gain_db": wanted, "select_db": wanted - blocker, "settle_us": settle * 1e6}
+    return {"settle_us": settle * 1e6}
+
+
+def tones(arguments):
+    time, record = read_record(arguments.record, ["vin", "vout"])
+    period = 1 / arguments.wanted
+    frequencies = [arguments.wanted, arguments.blocker]
+    source = tone_amplitudes(time, record["vin"], arguments.start, period, arguments.periods, frequencies)
+    output = tone_amplitudes(time, record["vout"], arguments.start, period, arguments.periods, frequencies)
+    if min(source) <= 1e-3 * np.abs(record["vin"]).max() or min(output) == 0:
+        raise RecordError("a tone is missing from the source or the output")
+    wanted, blocker = (db(out / src) for out, src in zip(output, source))
+    return {"gain_db": wanted, "select_db": wanted - blocker}
 
 
 def wake(arguments):
@@ -194,17 +202,22 @@ def parser():
     harmonic.add_argument("--periods", type=int, default=2)
     harmonic.add_argument("--margin", type=float, default=20.0)
 
-    powerup = modes.add_parser("tran")
+    powerup = modes.add_parser("powerup")
     powerup.add_argument("record")
-    powerup.add_argument("--wanted", type=float, default=1e6)
-    powerup.add_argument("--blocker", type=float, default=20e6)
-    powerup.add_argument("--start", type=float, required=True)
-    powerup.add_argument("--periods", type=int, default=2)
     powerup.add_argument("--ramp-end", type=float, required=True)
     powerup.add_argument("--quiet-end", type=float, required=True)
+    powerup.add_argument("--idle-start", type=float, required=True)
+    powerup.add_argument("--idle-end", type=float, required=True)
     powerup.add_argument("--band", type=float, default=5e-3)
     powerup.add_argument("--level", type=float, required=True)
     powerup.add_argument("--offset", type=float, default=50e-3)
+
+    selectivity = modes.add_parser("tones")
+    selectivity.add_argument("record")
+    selectivity.add_argument("--wanted", type=float, default=1e6)
+    selectivity.add_argument("--blocker", type=float, default=20e6)
+    selectivity.add_argument("--start", type=float, required=True)
+    selectivity.add_argument("--periods", type=int, default=1)
 
     power_down = modes.add_parser("wake")
     power_down.add_argument("record")
@@ -220,7 +233,8 @@ def parser():
 def figures(argv):
     """The figures of one mode, from its command line."""
     arguments = parser().parse_args(argv)
-    return {"iip3": iip3, "hd3": hd3, "tran": tran, "wake": wake}[arguments.mode](arguments)
+    return {"iip3": iip3, "hd3": hd3, "powerup": powerup, "tones": tones,
+            "wake": wake}[arguments.mode](arguments)
 
 
 def main(argv=None):

@@ -64,61 +64,115 @@ def test_iip3_refers_the_product_to_the_input(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["iip3_dbv"] == pytest.approx(10.0, abs=0.05)
 
 
-def powerup_record(tmp_path, gain_db, select_db, settle_p, settle_n, drift_p=0.0, drift_n=0.0):
+def powerup_record(tmp_path, settle_p, settle_n, drift_p=0.0, drift_n=0.0):
     time = uneven_time(6e-6, 0.5e-9, seed=2)
-    wanted, blocker = 0.1 * np.sin(2 * np.pi * 1e6 * time), 0.1 * np.sin(2 * np.pi * 20e6 * time)
-    on = time >= 4e-6
-    vin = np.where(on, wanted + blocker, 0.0)
-    g1 = 10 ** (gain_db / 20)
-    g20 = 10 ** ((gain_db - select_db) / 20)
-    vout = np.where(on, g1 * wanted - g20 * blocker, 0.0)
 
     # an output may move again after the settling window ends at 4 us, with a 0.5 us time constant
-    def common(settle, drift):
+    def output(settle, drift):
         later = drift * (1 - np.exp(-np.clip(time - 4e-6, 0, None) / 0.5e-6))
         return 0.6 + 0.05 * (time < 1e-6 + settle) + later
 
-    voutp = common(settle_p, drift_p) + vout / 2
-    voutn = common(settle_n, drift_n) - vout / 2
-    return write_record(tmp_path / "wave.txt", time, vin=vin, voutp=voutp, voutn=voutn)
+    return write_record(tmp_path / "wave.txt", time, voutp=output(settle_p, drift_p),
+                        voutn=output(settle_n, drift_n))
 
 
-def run_tran(record, *extra, level=0.6):
-    return spectrum.main(["tran", str(record), "--start", "4e-6", "--periods", "2",
-                          "--ramp-end", "1e-6", "--quiet-end", "4e-6", "--level", str(level), *extra])
+def run_powerup(record, *extra, level=0.6):
+    return spectrum.main(["powerup", str(record), "--ramp-end", "1e-6", "--quiet-end", "4e-6",
+                          "--idle-start", "5e-6", "--idle-end", "6e-6", "--level", str(level), *extra])
 
 
-def test_tran_known_answer(tmp_path, capsys):
-    assert run_tran(powerup_record(tmp_path, -0.3, 45.0, 0.3e-6, 0.3e-6)) == 0
-    result = figures(capsys.readouterr().out)
-    assert result["gain_db"] == pytest.approx(-0.3, abs=0.02)
-    assert result["select_db"] == pytest.approx(45.0, abs=0.1)
-    assert result["settle_us"] == pytest.approx(0.3, abs=0.01)
+def test_powerup_known_answer(tmp_path, capsys):
+    assert run_powerup(powerup_record(tmp_path, 0.3e-6, 0.3e-6)) == 0
+    assert figures(capsys.readouterr().out) == {"settle_us": pytest.approx(0.3, abs=0.01)}
 
 
-def test_tran_one_period_known_answer(tmp_path, capsys):
-    record = powerup_record(tmp_path, 0.2, 42.0, 0.4e-6, 0.2e-6)
-    assert run_tran(record, "--start", "5e-6", "--periods", "1") == 0
-    result = figures(capsys.readouterr().out)
-    assert result["gain_db"] == pytest.approx(0.2, abs=0.02)
-    assert result["select_db"] == pytest.approx(42.0, abs=0.1)
-    assert result["settle_us"] == pytest.approx(0.4, abs=0.01)
-
-
-def test_tran_settling_between_points(tmp_path, capsys):
+def test_powerup_settling_between_points(tmp_path, capsys):
     # a linear fall that enters the band 0.18 us after the ramp, sampled every 10 ns off that instant
-    time = np.concatenate([np.arange(0, 4e-6, 10e-9) + 3e-9, 4e-6 + np.arange(2049) * 1e-9])
-    tones = np.where(time >= 4e-6, 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.1 * np.sin(2 * np.pi * 20e6 * time), 0)
+    time = np.concatenate([[0], np.arange(3e-9, 6.01e-6, 10e-9)])
     fall = 0.6 + 0.05 * np.clip(1 - (time - 1e-6) / 0.2e-6, 0, 1)
-    record = write_record(tmp_path / "wave.txt", time, vin=tones, voutp=fall + tones / 2, voutn=fall - tones / 2)
-    assert run_tran(record) == 0
+    record = write_record(tmp_path / "wave.txt", time, voutp=fall, voutn=fall)
+    assert run_powerup(record) == 0
     assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(0.18, abs=0.5e-3)
 
 
-def test_tran_takes_the_later_output(tmp_path, capsys):
+def test_powerup_takes_the_later_output(tmp_path, capsys):
     for settle_p, settle_n in ((0.3e-6, 1.1e-6), (1.1e-6, 0.3e-6)):
-        assert run_tran(powerup_record(tmp_path, 0.0, 50.0, settle_p, settle_n)) == 0
+        assert run_powerup(powerup_record(tmp_path, settle_p, settle_n)) == 0
         assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_powerup_unsettled_output_fails(tmp_path):
+    assert run_powerup(powerup_record(tmp_path, 0.3e-6, 2.95e-6)) == 1
+
+
+def test_powerup_output_away_from_common_mode_fails(tmp_path):
+    assert run_powerup(powerup_record(tmp_path, 0.3e-6, 0.3e-6), level=0.9) == 1
+
+
+def test_powerup_drift_after_the_window_fails(tmp_path):
+    assert run_powerup(powerup_record(tmp_path, 0.3e-6, 0.3e-6, drift_p=2e-3, drift_n=-2e-3)) == 0
+    for drift_p, drift_n in ((20e-3, 0.0), (0.0, -20e-3)):
+        assert run_powerup(powerup_record(tmp_path, 0.3e-6, 0.3e-6, drift_p, drift_n)) == 1
+
+
+def test_powerup_window_inside_the_settling_window_fails(tmp_path):
+    record = powerup_record(tmp_path, 0.3e-6, 0.3e-6)
+    assert run_powerup(record, "--idle-start", "3.5e-6") == 1
+    assert run_powerup(record, "--idle-start", "6e-6", "--idle-end", "5e-6") == 1
+
+
+def test_powerup_short_record_fails(tmp_path):
+    assert run_powerup(powerup_record(tmp_path, 0.3e-6, 0.3e-6), "--idle-end", "6.5e-6") == 1
+
+
+def test_powerup_missing_or_garbled_record_fails(tmp_path):
+    assert run_powerup(tmp_path / "absent.txt") == 1
+    assert run_powerup(CASES / "garbled_powerup.txt") == 1
+    assert run_powerup(CASES / "empty_record.txt") == 1
+
+
+def tones_record(tmp_path, gain_db, select_db, wanted=0.1, blocker=0.1):
+    time = uneven_time(1.8e-6, 1.5e-9, seed=5)
+    tone, block = wanted * np.sin(2 * np.pi * 1e6 * time), blocker * np.sin(2 * np.pi * 20e6 * time)
+    g1, g20 = 10 ** (gain_db / 20), 10 ** ((gain_db - select_db) / 20)
+
+    # the output's blocker is turned in phase, which the levels must not see
+    vout = g1 * tone - g20 * blocker * np.cos(2 * np.pi * 20e6 * time + 0.7)
+    return write_record(tmp_path / "tones.txt", time, vin=tone + block, vout=vout)
+
+
+def run_tones(record, *extra):
+    return spectrum.main(["tones", str(record), "--start", "0.8e-6", "--periods", "1", *extra])
+
+
+@pytest.mark.parametrize("gain_db, select_db", [(-0.3, 45.0), (0.2, 42.0)])
+def test_tones_known_answer(tmp_path, capsys, gain_db, select_db):
+    assert run_tones(tones_record(tmp_path, gain_db, select_db)) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["gain_db"] == pytest.approx(gain_db, abs=0.005)
+    assert result["select_db"] == pytest.approx(select_db, abs=0.02)
+
+
+def test_tones_refer_each_tone_to_its_own_source(tmp_path, capsys):
+    # unequal source tones: a swap of the two in the source would move both figures by 6 dB
+    assert run_tones(tones_record(tmp_path, -0.1, 44.0, wanted=0.2, blocker=0.1)) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["gain_db"] == pytest.approx(-0.1, abs=0.005)
+    assert result["select_db"] == pytest.approx(44.0, abs=0.02)
+
+
+def test_tones_missing_tone_fails(tmp_path):
+    assert run_tones(tones_record(tmp_path, 0.0, 44.0, blocker=0.0)) == 1
+
+
+def test_tones_short_record_fails(tmp_path):
+    assert run_tones(tones_record(tmp_path, 0.0, 44.0), "--start", "0.9e-6") == 1
+
+
+def test_tones_missing_or_garbled_record_fails(tmp_path):
+    assert run_tones(tmp_path / "absent.txt") == 1
+    assert run_tones(CASES / "garbled_record.txt") == 1
+    assert run_tones(CASES / "empty_record.txt") == 1
 
 
 def wake_record(tmp_path, wake_p, wake_n):
@@ -221,30 +275,3 @@ def test_missing_gain_fails(tmp_path):
     record = two_tone(tmp_path, 0.4, 0.4, 10.0, 0.0)
     (tmp_path / "gain.txt").write_text("no number here\n")
     assert run_iip3(tmp_path, record) == 1
-
-
-def test_unsettled_output_fails(tmp_path):
-    record = powerup_record(tmp_path, 0.0, 50.0, 0.3e-6, 2.95e-6)
-    assert run_tran(record) == 1
-
-
-def test_output_away_from_common_mode_fails(tmp_path):
-    record = powerup_record(tmp_path, 0.0, 50.0, 0.3e-6, 0.3e-6)
-    assert run_tran(record, level=0.9) == 1
-
-
-def test_tran_drift_after_the_window_fails(tmp_path):
-    assert run_tran(powerup_record(tmp_path, 0.0, 50.0, 0.3e-6, 0.3e-6, drift_p=2e-3, drift_n=-2e-3)) == 0
-    for drift_p, drift_n in ((20e-3, 0.0), (0.0, -20e-3)):
-        assert run_tran(powerup_record(tmp_path, 0.0, 50.0, 0.3e-6, 0.3e-6, drift_p, drift_n)) == 1
-
-
-def test_tran_tones_inside_the_settling_window_fail(tmp_path):
-    record = powerup_record(tmp_path, 0.0, 50.0, 0.3e-6, 0.3e-6)
-    assert run_tran(record, "--quiet-end", "4.5e-6") == 1
-
-
-def test_tran_missing_or_garbled_record_fails(tmp_path):
-    assert run_tran(tmp_path / "absent.txt") == 1
-    assert run_tran(CASES / "garbled_record.txt") == 1
-    assert run_tran(CASES / "empty_record.txt") == 1

@@ -1,16 +1,14 @@
-filter_tran: boclin from power-up, a code write, then a wanted tone and a blocker
+filter_powerup: boclin from power-up through two code writes and its idle power
 .include cells/boclin.spice
 
 * the code written, which benches/filter_tran.py sets to that of filter_ac's search
 .param code=12
-.param tone=0.2
 
 * the outputs stay quiet for 5.6 us after the ramp (to 6.6 us), longer than the powerup row allows,
-* so that a slow settling is seen. The tones settle for 0.8 us before their one whole period.
-.param tramp=1u trelease=1.5u twrite=6.7u twrite2=6.9u ttone=7.2u tstop=9u
+* so that a slow settling is seen. The tones run in benches/filter_tones.sp, beside this deck.
+.param tramp=1u trelease=1.5u twrite=6.7u twrite2=6.9u tstop=7.2u
 
-* steps set by truncation error alone, which keeps them near 1.5 ns on the tones and lets them
-* grow to 50 ns in the quiet window
+* steps set by truncation error alone, which lets them grow to 50 ns in the quiet window
 .option trtol=0.1
 
 * supply, references and adc, all from zero, so the transient starts from a circuit with no power
@@ -23,14 +21,10 @@ riref vdd iref 1meg
 cadcp outp 0 1p
 cadcn outn 0 1p
 
-* mixer, wanted tone and blocker, 200 ohm per side
+* mixer at its common mode, 200 ohm per side
 vmixcm mixcm 0 pwl(0 0 {tramp} 0.6)
-vwantp wantp mixcm dc 0 ac 0.5 sin(0 {tone/2} 1meg {ttone})
-vblockp sp wantp sin(0 {tone/2} 20meg {ttone})
-vwantn wantn mixcm dc 0 ac 0.5 180 sin(0 {-tone/2} 1meg {ttone})
-vblockn sn wantn sin(0 {-tone/2} 20meg {ttone})
-rmixp sp inp 200
-rmixn sn inn 200
+rmixp mixcm inp 200
+rmixn mixcm inn 200
 
 * logic inputs through buf_2, 1 ns edges, with data and wr 20 ns ahead of the clock and held
 * until it falls. The complement of the code goes in first, so every code line must toggle on
@@ -76,19 +70,18 @@ cdone cal_done 0 20f
 .csparam trelease={trelease}
 .csparam twrite={twrite}
 .csparam twrite2={twrite2}
-.csparam ttone={ttone}
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sp) v(sn) i(vsup) v(xdut.xfilter.line0) v(xdut.xfilter.line1) v(xdut.xfilter.line2) v(xdut.xfilter.line3) v(xdut.xfilter.line4)
+save v(outp) v(outn) i(vsup) v(xdut.xfilter.line0) v(xdut.xfilter.line1) v(xdut.xfilter.line2) v(xdut.xfilter.line3) v(xdut.xfilter.line4)
 tran 0.5n $&tstop 0 50n
 
 * code lines at the banks after reset and after each write
 let vhalf = vdd_value/2
 let after_reset = (trelease+twrite)/2
 let after_first = (twrite+twrite2)/2
-let after_second = (twrite2+ttone)/2
+let after_second = (twrite2+tstop)/2
 meas tran reset0 find v(xdut.xfilter.line0) at=$&after_reset
 meas tran reset1 find v(xdut.xfilter.line1) at=$&after_reset
 meas tran reset2 find v(xdut.xfilter.line2) at=$&after_reset
@@ -115,16 +108,15 @@ echo "code_first = $&first_code"
 echo "code_written = $&second_code"
 echo "code_errors = $&code_errors"
 
-* idle power, written code, before the tones
-meas tran supply_current avg i(vsup) from=$&after_second to=$&ttone
+* idle power at the written code
+meas tran supply_current avg i(vsup) from=$&after_second to=$&tstop
 let power = -supply_current*vdd_value*1e3
 echo "power_mw = $&power"
 
 set wr_singlescale
 set wr_vecnames
-let vin = v(sp)-v(sn)
 let voutp = v(outp)
 let voutn = v(outn)
-wrdata tran.txt vin voutp voutn
+wrdata powerup.txt voutp voutn
 .endc
 .end

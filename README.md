@@ -97,7 +97,9 @@ filter_tran runs filter_ac's search on the filter first, then the whole of bocli
 ramp with rst_n held low, and writes the complement of the chosen code and the code itself through
 the register, and checks the five code
 lines at the banks after each step. The outputs follow vcm through the 1 us ramp, so they are
-within 5 mV of their final level 8 to 24 ns after its end.
+within 5 mV of their final level 8 to 24 ns after its end. Beside that transient, in a second
+ngspice, the filter alone runs at the chosen code from its operating point with the 1 MHz tone and
+the 20 MHz blocker, which give the gain and the selectivity.
 
 model_agree fits the macromodel at each corner from the worst-loaded integrator with the
 extracted op-amp, and runs filter_ac with the model in all five positions at the code that the
