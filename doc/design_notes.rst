@@ -184,6 +184,36 @@ Run time of filter_tran
    (0.0140 us) and gain within 0.0001 dB, while select_db read 44.008, 44.057 and 44.112 dB. The
    deck now takes 0.1, so select_db reads about 0.15 dB above the 43.96 dB of uniform 0.5 ns steps.
 
+   ``make tt`` still took 5 min 41 s, because filter_tran ran alone for its last two minutes. The
+   tones were a third of its transient, and nearly all of that went on the register's kit cells,
+   which are solved at every 1.5 ns step although they hold still after the writes. The transient
+   is now two decks that benches/filter_tran.py starts together after the search, one ngspice
+   each. benches/filter_powerup.sp is boclin with its kit-cell register from the ramp to the end
+   of the idle-power window at 7.2 us, and gives the codes, power and settling.
+   benches/filter_tones.sp is boclin_filter at the search's code behind filter_ac's code drivers,
+   from its operating point, with the same mixer, references, load and tones, which settle for
+   0.8 us before their one whole period. It gives gain and selectivity. The check on a late drift
+   now compares each output's level from 7.05 to 7.2 us, after the writes, with the end of the
+   settling window. Both outputs were within 1 uV there at all five corners.
+
+   Run side by side with the old deck, the old transient took 197 s at tt and 210 s at ff_hot,
+   and the power-up deck took 115 and 118 s while the tone deck took 12 and 14 s. The bench took
+   122 s of wall time against 206 s at tt, and 124 against 216 s at ff_hot. A second pair at tt,
+   with more load on the machine, took 252 s against 135 and 20 s. Each deck's CPU time lay within
+   a second of its wall time wherever it was sampled outside ``make tt``. The codes and power are
+   unchanged. Settling is unchanged at ff_hot and reads 0.013983 against 0.014008 us at tt, since
+   the steps in the ramp fall a little differently once the tone sources are gone. gain_db moved
+   by 0.0003 dB at tt (-0.01879 against -0.01905 dB) and 0.0002 dB at ff_hot. select_db moved by
+   0.0005 dB at tt (44.1120 against 44.1125 dB) and 0.005 dB at ff_hot (43.811 against
+   43.816 dB). The tones' period holds the same 1.55 ns mean step in both decks, but the tones now
+   start from the filter's own operating point instead of from boclin after the writes, so the
+   steps fall at other instants on the blocker. The power-up deck took 145 to 150 s at ss_cold,
+   ss_hot and ff_cold, the tone deck 16 to 18 s, and every row held there.
+
+   ``make tt`` in a fresh clone with an empty HOME took 4 min 40 s on 8 cores that other work
+   shared. filter_tran still ended last, a minute after filter_pd, and its power-up deck took
+   180 s of CPU beside the other runs.
+
 Run time of the typical corner
    CPU minutes of each bench at tt, measured one run at a time on a machine shared with other
    work, are below. The load changed between runs, so they are good to about a factor of 1.5, and
