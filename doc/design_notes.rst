@@ -239,7 +239,14 @@ Run time of the typical corner
    own folder under build/tt, and runs the other benches in one more call on the remaining cores
    of ``TT_JOBS`` (all of them by default). Its wall time is that of the longest single run,
    filter_tran's, and it took 5 min 24 s on 8 cores of an otherwise idle machine, 24 s over the
-   5 minutes aimed at. A shorter filter_tran is the only lever left there.
+   5 minutes aimed at.
+
+   A later run on a clean clone took 5 min 41 s: 38 s installing the Python packages, 55 s of
+   build in all, 40 s in which each ``signoff sim`` call extracts the kit cells, and then filter_tran
+   alone for two minutes. The build's environment now leaves out pytest and matplotlib, which
+   only ``make test`` and ``make plots`` use (requirements-test.txt), and ``make tt`` builds its
+   parts side by side. filter_tran's power-up and tones now run side by side (Run time of
+   filter_tran, above), and the same clean-clone run took 4 min 40 s, with about 37 s of build.
 
 Circuits
 --------
