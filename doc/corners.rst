@@ -183,3 +183,48 @@ sign in every sample.
      - +1 in all 200
      - 565 to 611
      - 72.5 to 87.6
+
+Whole loop under mismatch
+-------------------------
+
+``make loop-mismatch`` runs filter_cal, the loop on transistors from the release of rst_n
+through one calibration and then the filter at the code it loaded, over 10 fixed-seed mismatch
+samples at ss_cold, where the search's code is 28, and at ff_hot, where it is 3. The run below
+was made with ``-j 3`` and the replica whose bank takes the ramp on its switch side, with the
+extracted op-amp. Each sample draws the mismatch of the loop and of the filter together, so the
+search's code is that of the sample's own filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code loaded
+     - Search's code
+     - Fractional 10 MHz code
+     - Cutoff at the loaded code (MHz)
+   * - ss_cold, no mismatch
+     - 27
+     - 28
+     - 27.64
+     - 10.134
+   * - ss_cold, 10 samples
+     - 27 in nine, 26 in one
+     - 28 in all
+     - 27.59 to 27.77
+     - 10.126 to 10.147, and 10.353 at code 26
+   * - ff_hot, no mismatch
+     - 4
+     - 3
+     - 3.49
+     - 9.844
+   * - ff_hot, 10 samples
+     - 4 in all
+     - 3 in five, 4 in five
+     - 3.46 to 3.54
+     - 9.832 to 9.859
+
+At ss_cold every sample loads a code below the search's, and sample 8 loads two below, at
+10.353 MHz, outside the 9.7 to 10.3 MHz of cal_cutoff. At ff_hot every sample loads 4, one above
+the search's code in the five samples whose 10 MHz code lies under 3.5. The replica's unit is 3.1
+to 4.3% larger than bank 3's in the filter (design review line 18), which pulls the threshold
+down at the high codes and up at the low ones.
