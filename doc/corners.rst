@@ -226,5 +226,5 @@ search's code is that of the sample's own filter.
 At ss_cold every sample loads a code below the search's, and sample 8 loads two below, at
 10.353 MHz, outside the 9.7 to 10.3 MHz of cal_cutoff. At ff_hot every sample loads 4, one above
 the search's code in the five samples whose 10 MHz code lies under 3.5. The replica's unit is 3.1
-to 4.3% larger than bank 3's in the filter (design review line 18), which pulls the threshold
+to 4.3% larger than bank 3's in the filter at the five corners, which pulls the threshold
 down at the high codes and up at the low ones.
