@@ -154,9 +154,10 @@ worked through a concrete case. The table keeps the result with the test or run 
      - costs CI time
      - filter_cal and filter_pd run the register from its RTL through d_cosim, behind the gate
        netlist's own output drivers and with a kit flop on the decision. filter_tran keeps the kit
-       cells and runs a shorter sequence, and ``make tt`` runs its benches side by side.
-     - the time of the clean-clone CI run (19 min 55 s) and of ``make tt``, with each bench's
-       minutes in doc/design_notes.rst
+       cells and runs its power-up with the register beside its tones on the filter alone, and
+       ``make tt`` builds and runs its benches side by side.
+     - the time of the clean-clone CI run and of ``make tt``, with each bench's minutes in
+       doc/design_notes.rst (CI time, Run time of the typical corner)
    * - 21
      - A calibration starts on the release of rst_n. With iref switched on after the MSB trial the
        loop loaded 12 at tt, and with no iref it loaded 15 (about 4% low), 29 at ss_cold and 20 at
