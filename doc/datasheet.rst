@@ -236,12 +236,18 @@ finds its threshold, the fractional code at which the decision changes, by timin
 With the passives fixed, the loop's threshold moves by 0.002, 0.011 and 0.029 codes between 1.62
 and 1.98 V at codes 4, 13 and 24 at tt (rctune_block, row rctune_supply).
 
-The loop's threshold should lie half a code above the 10 MHz code. The replica sees the filter's
-resistors and capacitors but not its op-amps and switches, and the threshold minus the 10 MHz code
-runs from -0.45 codes at ss_cold to +0.70 codes at ff_hot. The threshold at tt is set at 13.5,
-which balances the worst case over the corners. Over 20 fixed-seed mismatch samples at tt the threshold moves by -0.25 to
-+0.39% of RC (0.18% sigma), from the comparator, the amplifier's offset against Vr and the
-replica's own passives.
+The loop's threshold should lie half a code above the 10 MHz code. The threshold minus the 10 MHz
+code runs from -0.45 codes at ss_cold to +0.70 codes at ff_hot. Most of that walk is the
+replica's, not the op-amps'. The replica's bank takes the ramp on its switch side, so each switch
+that is on rides the ramp with about 13 fF, and the replica's unit comes out 3.1% (ff_hot) to
+4.3% (ss_cold) larger than bank 3's in the filter, from the charge against code over codes 0 to
+31 in a deck outside CI. The threshold therefore lies below the 10 MHz code at the highest codes
+and above it at the lowest. The threshold at tt is set at 13.5, which balances the worst case over
+the corners. Over 20 fixed-seed mismatch samples at tt the threshold moves by -0.42 to +0.42% of
+RC (0.23% sigma, ``signoff run signoff/boclin.toml``), from the comparator, the amplifier's offset
+against Vr and the replica's own passives. The replica in the filter's own form, which holds its
+bank as the filter does, is not built yet, and doc/corners.rst records the whole loop under
+mismatch at ss_cold and ff_hot with the present one.
 
 The same calibration at the crossings of supply, temperature, passives and vcm that the five
 corners leave out (doc/corners.rst) keeps the cutoff within 9.84 to 10.15 MHz and the loaded code
