@@ -255,6 +255,46 @@ within one of the search's, as below. The search's code is the one nearest 10 MH
 
 .. include:: crossings_loop.rst
 
+The budget of the cutoff after a calibration, against 10 MHz plus or minus 3%, has five terms.
+One code moves the cutoff by Cu / (C0 + code Cu) with C0 = 28.2 Cu, 3.15% at code 3 and 1.76% at
+code 28, and the nearest code leaves half of that. The filter moves against any replica with vcm,
+by 0.27 codes at ff_hot and 0.20 to 0.23 codes at ss_cold between 0.55 and 0.65 V (``make
+crossings``), and half of that is budgeted. The loop's systematic error is its threshold's
+distance from half a code above the 10 MHz code in the corner table above. Its random error is
+3 sigma of the 20 samples at tt. The drift is that of 5 K at -0.065% per kelvin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - ff_hot, code 3 (%)
+     - ss_cold, code 28 (%)
+   * - quantisation, half a code
+     - 1.58
+     - 0.88
+   * - filter against the replica, half its shift with vcm
+     - 0.43
+     - 0.20
+   * - loop's systematic error
+     - 0.63 (0.20 codes)
+     - 1.67 (0.95 codes)
+   * - loop's random error, 3 sigma
+     - 0.69
+     - 0.69
+   * - drift over 5 K
+     - 0.33
+     - 0.33
+   * - worst-case sum
+     - 3.66
+     - 3.77
+
+The worst-case sum does not close at either end of the bank. At the lowest codes one code is over
+3% of the capacitance and quantisation alone takes half the window, and the bank is 5-bit by
+specification. At the highest codes the replica's systematic error is the largest term. The terms
+are independent, so the corners' loaded cutoffs in CI lie within 9.84 to 10.13 MHz, and the whole
+loop over mismatch (doc/corners.rst) within 9.83 to 10.15 MHz but for one sample at ss_cold that
+loaded two codes low at 10.35 MHz.
+
 After a calibration the cutoff follows the resistors' temperature coefficient, -0.039% per kelvin
 at -20 C to -0.065% per kelvin at 85 C in the kit's res_high_po model, whose MIM capacitors have
 no temperature term. At the five corners the loaded code leaves 1.4% (ff_hot) to 2.6% of room
