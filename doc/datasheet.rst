@@ -256,7 +256,7 @@ within one of the search's, as below. The search's code is the one nearest 10 MH
 .. include:: crossings_loop.rst
 
 The budget of the cutoff after a calibration, against 10 MHz plus or minus 3%, has five terms.
-One code moves the cutoff by Cu / (C0 + code Cu) with C0 = 28.2 Cu, 3.15% at code 3 and 1.76% at
+One code moves the cutoff by Cu / (C0 + code Cu) with C0 = 28.2 Cu, 3.2% at code 3 and 1.78% at
 code 28, and the nearest code leaves half of that. The filter moves against any replica with vcm,
 by 0.27 codes at ff_hot and 0.20 to 0.23 codes at ss_cold between 0.55 and 0.65 V (``make
 crossings``), and half of that is budgeted. The loop's systematic error is its threshold's
@@ -270,14 +270,14 @@ distance from half a code above the 10 MHz code in the corner table above. Its r
      - ff_hot, code 3 (%)
      - ss_cold, code 28 (%)
    * - quantisation, half a code
-     - 1.58
-     - 0.88
+     - 1.60
+     - 0.89
    * - filter against the replica, half its shift with vcm
      - 0.43
      - 0.20
    * - loop's systematic error
-     - 0.63 (0.20 codes)
-     - 1.67 (0.95 codes)
+     - 0.64 (0.20 codes)
+     - 1.69 (0.95 codes)
    * - loop's random error, 3 sigma
      - 0.69
      - 0.69
@@ -285,8 +285,8 @@ distance from half a code above the 10 MHz code in the corner table above. Its r
      - 0.33
      - 0.33
    * - worst-case sum
-     - 3.66
-     - 3.77
+     - 3.69
+     - 3.80
 
 The worst-case sum does not close at either end of the bank. At the lowest codes one code is over
 3% of the capacitance and quantisation alone takes half the window, and the bank is 5-bit by
