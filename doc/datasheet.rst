@@ -257,9 +257,10 @@ within one of the search's, as below. The search's code is the one nearest 10 MH
 
 The budget of the cutoff after a calibration, against 10 MHz plus or minus 3%, has five terms.
 One code moves the cutoff by Cu / (C0 + code Cu) with C0 = 28.2 Cu, 3.2% at code 3 and 1.78% at
-code 28, and the nearest code leaves half of that. The filter moves against any replica with vcm,
-by 0.27 codes at ff_hot and 0.20 to 0.23 codes at ss_cold between 0.55 and 0.65 V (``make
-crossings``), and half of that is budgeted. The loop's systematic error is its threshold's
+code 28, and the nearest code leaves half of that. The filter moves against any replica with vcm.
+Between 0.55 and 0.65 V its 10 MHz code moves by 0.20 codes at ff_hot and 0.15 codes at ss_cold,
+from the search's code and cutoff at those crossings in ``make crossings`` through the same ratio,
+and half of that is budgeted. The loop's systematic error is its threshold's
 distance from half a code above the 10 MHz code in the corner table above. Its random error is
 3 sigma of the 20 samples at tt. The drift is that of 5 K at -0.065% per kelvin.
 
@@ -273,8 +274,8 @@ distance from half a code above the 10 MHz code in the corner table above. Its r
      - 1.60
      - 0.89
    * - filter against the replica, half its shift with vcm
-     - 0.43
-     - 0.20
+     - 0.31
+     - 0.13
    * - loop's systematic error
      - 0.64 (0.20 codes)
      - 1.69 (0.95 codes)
@@ -285,8 +286,8 @@ distance from half a code above the 10 MHz code in the corner table above. Its r
      - 0.33
      - 0.33
    * - worst-case sum
-     - 3.69
-     - 3.80
+     - 3.57
+     - 3.73
 
 The worst-case sum does not close at either end of the bank. At the lowest codes one code is over
 3% of the capacitance and quantisation alone takes half the window, and the bank is 5-bit by

@@ -698,7 +698,7 @@ Whole run
    that load), rctune_block (25 runs) and filter_cal are the largest parts.
 
    Later clean-clone runs of the whole CI, each with SIGNOFF PASS on both configurations, took
-   20 min 19 s and 22 min 59 s with other simulations sharing the machine. The last, after
+   20 min 19 s and 22 min 59 s. The last, after
    filter_tran's power-up and tones were split (Run time of filter_tran), took 35 min 41 s and
    168 CPU minutes while four other ngspice runs held half the cores throughout, against 123 CPU
    minutes for the run before it. Its sign-off of signoff/boclin.toml took 31.8 minutes for the
