@@ -798,6 +798,12 @@ One analysis a run
    simulation has already run and can not be reused", since Icarus starts once in an ngspice run.
    The decks with d_cosim run one transient, and filter_cal's AC stays in its own deck.
 
+Posts as scripts
+   The posts ran ``python3 benches/spectrum.py``, which broke once spectrum.py took its printing
+   from benches/figures.py, since a script has no package above it. Every post and model/agree.py
+   now run it as ``python -m benches.spectrum`` from the build's environment, as the command
+   benches run theirs. ``make tt`` caught it.
+
 Case of the image's path
    ngspice lowers the case of a model's strings, so an image under a path with capitals was not
    found. The run printed only "Unable to open input file" and the register's outputs stayed
